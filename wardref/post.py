@@ -1,0 +1,72 @@
+"""Figures from a bench's raw files, printed as 'name = value' for signoff. Run as python3 -m wardref.post BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+from .measure import psrr_at_db, settling_time, spot_noise
+from .raw import RawError, read_raw
+
+OUTPUTS = ("vref1", "vref2")
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RawError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _say(name, value, unit=""):
+    print(f"{name} = {value:.6g}")
+
+
+def function(folder):
+    """Settling of each output after each MODE edge, to 1 % of the level just before the next edge."""
+    wave = read_raw(folder / "function.raw", ["time", "v(edge_up)", "v(edge_down)", *(f"v({name})" for name in OUTPUTS)])
+    up, down = float(wave["v(edge_up)"][-1]), float(wave["v(edge_down)"][-1])
+    time = wave["time"]
+    for edge, start, stop in (("up", up, down), ("down", down, time[-1] + 1)):
+        window = time < stop
+        for name in OUTPUTS:
+            seconds = settling_time(time[window], wave[f"v({name})"][window], start)
+            _say(f"settle_{edge}_{name}_us", seconds * 1e6)
+
+
+def startup(folder):
+    """Time from the start of the supply ramp until both outputs stay within 1 % of their final values."""
+    wave = read_raw(folder / "startup.raw", ["time", *(f"v({name})" for name in OUTPUTS)])
+    times = [settling_time(wave["time"], wave[f"v({name})"], 0.0) for name in OUTPUTS]
+    _say("settle_ms", max(times) * 1e3)
+
+
+def psrr(folder):
+    wave = read_raw(folder / "psrr.raw", ["frequency", "v(vdd_src)", *(f"v({name})" for name in OUTPUTS)])
+    for name in OUTPUTS:
+        _say(f"psrr_{name}_db", psrr_at_db(wave["frequency"], wave[f"v({name})"], wave["v(vdd_src)"], 100.0))
+
+
+def noise(folder):
+    for name in OUTPUTS:
+        wave = read_raw(folder / f"noise_{name}.raw", ["frequency", "onoise_spectrum"])
+        _say(f"vn_{name}_nv", spot_noise(wave["frequency"], wave["onoise_spectrum"], 1e3) * 1e9)
+
+
+BENCHES = {"function": function, "startup": startup, "psrr": psrr, "noise": noise}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m wardref.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](_folder())
+    except (RawError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
