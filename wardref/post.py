@@ -17,7 +17,7 @@ def _folder():
     return Path(folder)
 
 
-def _say(name, value, unit=""):
+def _say(name, value):
     print(f"{name} = {value:.6g}")
 
 
@@ -25,12 +25,14 @@ def function(folder):
     """Settling of each output after each MODE edge, to 1 % of the level just before the next edge."""
     wave = read_raw(folder / "function.raw", ["time", "v(edge_up)", "v(edge_down)", *(f"v({name})" for name in OUTPUTS)])
     up, down = float(wave["v(edge_up)"][-1]), float(wave["v(edge_down)"][-1])
-    time = wave["time"]
+    time, slowest = wave["time"], 0.0
     for edge, start, stop in (("up", up, down), ("down", down, time[-1] + 1)):
         window = time < stop
         for name in OUTPUTS:
             seconds = settling_time(time[window], wave[f"v({name})"][window], start)
             _say(f"settle_{edge}_{name}_us", seconds * 1e6)
+            slowest = max(slowest, seconds)
+    _say("settle_mode_us", slowest * 1e6)
 
 
 def startup(folder):
