@@ -4,10 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import psrr_at_db, settling_time, spot_noise
 from .raw import RawError, read_raw
 
 OUTPUTS = ("vref1", "vref2")
+LIVE = (0.1, 0.2)
 
 
 def _folder():
@@ -34,10 +37,24 @@ def function(folder):
             slowest = max(slowest, seconds)
     _say("settle_mode_us", slowest * 1e6)
 
+    # each range's level just before the edge that ends it, and the return to sleep at the end of the run
+    step = 0.0
+    for name in OUTPUTS:
+        sleep, active, back = np.interp([up - 10e-6, down - 10e-6, time[-1]], time, wave[f"v({name})"])
+        step = max(step, abs(active - sleep), abs(back - sleep))
+    _say("range_step_mv", step * 1e3)
+
 
 def startup(folder):
     """Time from the start of the supply ramp until both outputs stay within 1 % of their final values."""
     wave = read_raw(folder / "startup.raw", ["time", *(f"v({name})" for name in OUTPUTS)])
+
+    # a core stuck at zero current also sits still, so judge no settling unless it ends live
+    finals = [float(wave[f"v({name})"][-1]) for name in OUTPUTS]
+    if not all(LIVE[0] < final < LIVE[1] for final in finals):
+        print("outputs dead at the end of the run, no settling figure")
+        return
+
     times = [settling_time(wave["time"], wave[f"v({name})"], 0.0) for name in OUTPUTS]
     _say("settle_ms", max(times) * 1e3)
 

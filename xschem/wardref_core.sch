@@ -28,7 +28,7 @@ T {pc sink, copy of m11} -20 -390 0 0 0.25 0.25 {}
 T {diode unit 2/4, k11 = 0.5} -20 -170 0 0 0.25 0.25 {}
 T {unit 14/4, k12/k11 = 7 gives
 about 15 na a branch with r1} -20 50 0 0 0.25 0.25 {}
-T {nfet 4/0.15, pg sits about 1 v below vdd} 580 50 0 0 0.25 0.25 {}
+T {nfet 4/0.15, wide for a low drop at the active current} 580 50 0 0 0.25 0.25 {}
 T {ten equal 0.35/62.3 segments
 4.6 mohm in all (weff 0.271)
 rt one segment above vss

@@ -13,8 +13,8 @@ not switched} 840 -450 0 0 0.2 0.2 {}
 T {svt diode unit, w/l = 0.5} -60 -200 0 0 0.2 0.2 {}
 T {nine diode extensions} 240 -200 0 0 0.2 0.2 {}
 T {drain switch, minimum length} 540 -200 0 0 0.2 0.2 {}
-T {lvt follower unit, w/l = 1.75
-jd/jf = 3.5 puts the drift near zero} -60 50 0 0 0.2 0.2 {}
+T {lvt follower unit, w/l = 1.625
+jd/jf = 3.25 splits the drift between the runs with and without r1 tc1} -60 50 0 0 0.2 0.2 {}
 T {nine follower extensions} 240 50 0 0 0.2 0.2 {}
 T {supply switch for the extension drains
 l = 0.25 for the same leakage reason} 540 50 0 0 0.2 0.2 {}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l26 lab=ACT}
 C {devices/lab_pin.sym} 620 -220 0 1 {name=l27 lab=DX}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MF
-W=3.5
+W=3.25
 L=2
 nf=1
 mult=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l30 lab=DN}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l31 lab=VREF}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MF_EXT[8:0]
-W=3.5
+W=3.25
 L=2
 nf=1
 mult=1

@@ -1,0 +1,15 @@
+Leakage of the pfet drain switches
+==================================
+
+The first generator used minimum pfet drain switches (1/0.15) for the D copies (SPD) and the follower extensions
+(SF). At ff_hot both outputs sat at 0.193 V in sleep and 0.132 V in the active range, a step of 61 mV
+(runs/design_failures.txt, minimum_pfet_switches). The function row still passed, because 0.193 V is inside
+0.1 to 0.2 V.
+
+Cause. At ff and 70 C an off 0.15 um pfet leaks nanoamps. In sleep that current reaches the extension drains, so
+the D branch carries more than its unit's current and the off follower extensions conduct. JD rises and JF
+falls, and VREF rises with the density ratio.
+
+Fix. The pfet switches in wardref_vgen and wardref_core are 3/0.25. The project's row range_step (at most 1 mV)
+holds the step, which is 0.011 to 0.036 mV at the three corners (runs/corners.md), and the planted fault
+tests/faults/minimum_pfet_switches.patch shows that the row catches the minimum switch.

@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from wardref import post
+from test_measure import binary_raw
+
+
+def startup_raw(folder, level, rise):
+    time = np.linspace(0, 4e-3, 401)
+    voltage = level * (1 - np.exp(-time / rise))
+    return binary_raw(folder / "startup.raw", ["time", "v(vref1)", "v(vref2)"], list(zip(time, voltage, voltage)))
+
+
+def test_live_startup_gives_its_settling_time(tmp_path, capsys):
+    startup_raw(tmp_path, 0.13, 0.1e-3)
+    post.startup(tmp_path)
+    printed = capsys.readouterr().out
+    assert printed.startswith("settle_ms = ")
+    assert float(printed.split("=")[1]) == pytest.approx(0.1 * np.log(100), abs=0.02)
+
+
+def test_dead_startup_gives_no_figure(tmp_path, capsys):
+    startup_raw(tmp_path, 0.002, 0.1e-3)
+    post.startup(tmp_path)
+    assert "settle_ms" not in capsys.readouterr().out
+
+
+def function_raw(folder, step, dip, tau):
+    time = np.arange(0, 12e-3 + 1e-9, 2e-6)
+    level = np.where((time >= 4e-3) & (time < 8e-3), 0.13 + step, 0.13)
+    for edge in (4e-3, 8e-3):
+        after = time >= edge
+        level[after] -= dip * np.exp(-(time[after] - edge) / tau)
+    rows = [(t, v, v, 4e-3, 8e-3) for t, v in zip(time, level)]
+    return binary_raw(folder / "function.raw", ["time", "v(vref1)", "v(vref2)", "v(edge_up)", "v(edge_down)"], rows)
+
+
+def test_function_settling_and_range_step(tmp_path, capsys):
+    function_raw(tmp_path, 0.5e-3, 20e-3, 20e-6)
+    post.function(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    expected_up = 20e-6 * np.log(20e-3 / (0.01 * 0.1305)) * 1e6
+    assert float(figures["settle_up_vref1_us"]) == pytest.approx(expected_up, abs=2.5)
+    assert float(figures["settle_mode_us"]) >= float(figures["settle_up_vref1_us"])
+    assert float(figures["range_step_mv"]) == pytest.approx(0.5, rel=1e-3)
