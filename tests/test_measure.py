@@ -1,13 +1,10 @@
 import math
 import struct
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from wardref import RawError, box_drift_ppm, psrr_at_db, read_raw, settling_time, spot_noise, supply_gain, worst
-
-CASES = Path(__file__).parent / "cases"
 
 
 def binary_raw(path, names, rows, complex_values=False):
@@ -23,10 +20,30 @@ def binary_raw(path, names, rows, complex_values=False):
     return path
 
 
+def ascii_raw(path, names, rows):
+    """An ngspice ASCII raw file, as ngspice writes it with filetype=ascii."""
+    head = ["Title: test", "Date: none", "Plotname: test", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    values = []
+    for index, row in enumerate(rows):
+        values.append(f" {index}\t{row[0]:.16e}")
+        values += [f"\t{value:.16e}" for value in row[1:]]
+    path.write_text("\n".join(head + ["Values:"] + values) + "\n")
+    return path
+
+
+@pytest.fixture
+def drift_line(tmp_path):
+    """VREF1 rising 1.4 mV from 0 to 70 C about 0.13 V: 153.85 ppm/C by the box method."""
+    rows = [(t, 0.1293 + 1.4e-3 * t / 70) for t in np.arange(0.0, 71.0, 10.0)]
+    return ascii_raw(tmp_path / "drift_line.raw", ["temp-sweep", "v(vref1)"], rows)
+
+
 # box drift
 
-def test_box_drift_of_known_line():
-    data = read_raw(CASES / "drift_line.raw")
+def test_box_drift_of_known_line(drift_line):
+    data = read_raw(drift_line)
     drift = box_drift_ppm(data["temp-sweep"], data["v(vref1)"])
     assert drift == pytest.approx(1.4e-3 / (0.13 * 70) * 1e6, rel=1e-3)
 
@@ -131,14 +148,14 @@ def test_truncated_binary_raw_file_fails(tmp_path):
         read_raw(cut)
 
 
-def test_truncated_ascii_raw_file_fails(tmp_path):
-    text = (CASES / "drift_line.raw").read_text().split("\n")
+def test_truncated_ascii_raw_file_fails(tmp_path, drift_line):
+    text = drift_line.read_text().split("\n")
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-6]) + "\n")
     with pytest.raises(RawError):
         read_raw(cut)
 
 
-def test_missing_trace_fails():
+def test_missing_trace_fails(drift_line):
     with pytest.raises(RawError):
-        read_raw(CASES / "drift_line.raw", ["v(vref2)"])
+        read_raw(drift_line, ["v(vref2)"])
