@@ -25,8 +25,7 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 # the test command: pytest, then every configuration whole, then what is still open
-check: netlists
-	python3 -m pytest -q tests
+check: test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

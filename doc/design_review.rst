@@ -3,8 +3,9 @@ Design review
 
 The wardref architecture was reviewed before design work began (wardref design review), and a second reading of it
 against the wardref specification added two cases (S1 and S2). Each row gives the failing case, its severity, the
-fix in the circuit or the benches, and the test or run that covers it. Figures named here come from the schematic,
-in runs/corners.md and runs/design_failures.txt. No limit was eased.
+fix in the circuit or the benches, and the test or run that covers it. The failing cases of findings 1 to 8 quote
+the review's own arithmetic. Figures of this circuit come from the schematic, in runs/corners.md and
+runs/design_failures.txt. No limit was eased.
 
 .. list-table::
    :header-rows: 1

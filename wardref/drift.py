@@ -13,9 +13,8 @@ import sys
 from pathlib import Path
 
 from .measure import box_drift_ppm
+from .post import OUTPUTS
 from .raw import RawError, read_raw
-
-OUTPUTS = ("vref1", "vref2")
 
 # res_xhigh_po body temperature coefficients and effective size, from the kit's model card
 TC1 = "(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)"
@@ -66,7 +65,7 @@ def simulate(folder, name, text):
     """Run one deck in folder; its raw file drift.raw is renamed name.raw."""
     (folder / f"{name}.sp").write_text(text)
     (folder / "drift.raw").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     print(done.stdout)
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
@@ -91,7 +90,7 @@ def main(argv=None):
         copy.write_text(with_r1_coefficient(netlist.read_text()))
         runs = {"plain": simulate(folder, "drift_plain", deck_text(deck, header, netlist, active)),
                 "r1tc": simulate(folder, "drift_r1tc", deck_text(deck, header, copy, active))}
-    except (KeyError, OSError, ValueError, RawError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (KeyError, OSError, ValueError, RawError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for output in OUTPUTS:

@@ -85,7 +85,7 @@ capacitor as the ADC's sampling input.
 | benches/ | ngspice decks, one for each group of figures |
 | wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, worst corner) |
 | signoff/ | the sign-off configuration, its locked limits, and the pending list |
-| tests/ | pytest tests of the package, their cases, and the planted faults |
+| tests/ | pytest tests of the package and the planted faults |
 | doc/ | the design review table and the notes on design failures |
 
 ## Running
