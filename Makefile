@@ -1,60 +1,114 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := wardref_startup wardref_core wardref_vgen wardref_range
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SCHEMATICS := build/spice/wardref.bare.spice build/spice/wardref.wired.spice
+LAYOUT := build/layout/wardref.gds
 CONFIG := signoff/wardref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all netlists test check signoff function bench sweep-temp montecarlo record clean
+.PHONY: all netlists layout test check signoff function bench sweep-temp montecarlo record record-schematic crossings \
+	design-failures clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(SCHEMATICS)
 
 # xschem can exit 1 with no netlist where HOME has no .xschem, so make it first
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@
+
+# the full hierarchy: bare for LVS and the extracted runs, wired with the estimated wire loads for schematic runs
+build/spice/wardref.bare.spice: $(NETLISTS) spice/wardref.spice
+	@mkdir -p $(@D)
+	cat $(NETLISTS) spice/wardref.spice | grep -v '^\.end$$' > $@
+
+build/spice/wardref.wired.spice: build/spice/wardref.bare.spice spice/wireload.spice
+	awk '/^\.subckt wardref /{top=1} top && /^\.ends/{while ((getline line < "spice/wireload.spice") > 0) print line; top=0} {print}' $< > $@
+
+# the drawn reference; a Tcl error leaves batch Magic at its prompt, so stdin is closed and the size line checked
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/wardref.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep -q '^wardref .* um$$' build/layout/magic.log || { cat build/layout/magic.log; rm -f $@; exit 1; }
+	@grep '^wardref .* um$$' build/layout/magic.log
 	@test -s $@
 
 test: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # the test command: pytest, then every configuration whole, then what is still open
-check: test
+check: test layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 # the main job on a fresh machine: the function bench at typical
-function: netlists
+function: netlists layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-bench: netlists
+bench: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # longer sweeps, recorded in runs/ whatever their verdict
-sweep-temp: netlists
+sweep-temp: netlists layout
 	@mkdir -p runs
-	@status=0; for corner in tt ss_cold ff_hot; do \
+	@status=0; for corner in tt ss_cold ff_hot ss_cold_low_rc; do \
 		signoff sim $(CONFIG) drift --corner $$corner --at vdd=1.5,1.8,1.95 || status=1; \
 	done > runs/sweep_temp.txt 2>&1; cat runs/sweep_temp.txt; exit $$status
 
-montecarlo: netlists
+montecarlo: netlists layout
 	@mkdir -p runs
 	@signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) > runs/montecarlo_tt.txt 2>&1; \
 	status=$$?; cat runs/montecarlo_tt.txt; exit $$status
 
-# the corner table that README.md quotes, from a whole run
-record: netlists
+# the corner tables that README.md quotes: a whole run on the extracted layout, and every bench on the schematic
+# with its estimated wire loads
+BENCHES := function startup drift psrr noise idd mismatch loop
+VALUES := awk -F, 'NR == 1 {print "| Row | Where | Value | Unit |"; print "|---|---|---|---|"; next} {print "| " $$1 " | " $$2 " | " $$3 " | " $$4 " |"}'
+
+record: netlists layout
 	@mkdir -p runs
 	@signoff run $(CONFIG) > runs/signoff_run.txt 2>&1; status=$$?; \
-	{ echo "Written by make record from signoff run $(CONFIG), $$(date -u +%F)."; echo; \
-	  cat build/signoff/wardref/spec/table.md; } > runs/corners.md; cat runs/signoff_run.txt; exit $$status
+	{ echo "Written by make record from signoff run $(CONFIG), $$(date -u +%F). Extracted layout."; echo; \
+	  cat build/signoff/wardref/spec/table.md; echo; echo "Each value behind the rows:"; echo; \
+	  $(VALUES) build/signoff/wardref/spec/values.csv; echo; echo "The function bench's own figures, by corner:"; \
+	  for log in build/signoff/wardref/spec/function/*/post.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
+	    echo; sed 's/^/    /' $$log; done; } > runs/corners.md; cat runs/signoff_run.txt; exit $$status
+
+record-schematic: netlists layout
+	@mkdir -p runs
+	@signoff sim $(CONFIG) $(BENCHES) --schematic -D wires=wired --out build/signoff/schematic > runs/schematic_run.txt 2>&1; \
+	status=$$?; { echo "Written by make record-schematic from signoff sim $(CONFIG) $(BENCHES) --schematic -D wires=wired,"; \
+	  echo "$$(date -u +%F). Schematic with the estimated wire loads."; echo; \
+	  cat build/signoff/schematic/spec/table.md; echo; echo "Each value behind the rows:"; echo; \
+	  $(VALUES) build/signoff/schematic/spec/values.csv; } > runs/schematic.md; cat runs/schematic_run.txt; exit $$status
+
+# each bench once at the crossings that the locked corners leave out, on the schematic and on the extracted layout
+CROSSINGS := ff_hot_low_supply,ss_cold_low_rc,ff_hot_high_rc
+
+crossings: netlists layout
+	@mkdir -p runs
+	@{ echo "Written by make crossings, $$(date -u +%F), from sweeps/crossings.toml at $(CROSSINGS)."; echo; \
+	  echo "## schematic with the estimated wire loads"; \
+	  signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --schematic -D wires=wired \
+	    --out build/signoff/crossings_schematic 2>&1; s1=$$?; echo; \
+	  echo "## extracted layout"; \
+	  signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings 2>&1; \
+	  s2=$$?; echo; echo "exit status: schematic $$s1, extracted $$s2"; } > runs/crossings.txt; cat runs/crossings.txt; \
+	grep -q "exit status: schematic 0, extracted 0" runs/crossings.txt
+
+design-failures: netlists
+	bash runs/design_failures.sh
 
 clean:
 	rm -rf build

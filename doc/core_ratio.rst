@@ -9,4 +9,4 @@ Cause. The factor of 1.1 was a hand estimate. On the transistors at tt, I*R1 is 
 (op_vr1 of the drift runs at tt in runs/design_failures.txt), which is 1.39*VT*ln(K12/K11), so a given ratio sets
 more current than estimated.
 
-Fix. M12 is 14/4, K12/K11 = 7. The sleep current is 106 nA at tt (runs/corners.md), 15 nA a branch.
+Fix. M12 is 14/4, K12/K11 = 7. The sleep current is 105 nA at tt on the extracted layout (runs/corners.md), 15 nA a branch.

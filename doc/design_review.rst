@@ -2,10 +2,12 @@ Design review
 =============
 
 The wardref architecture was reviewed before design work began (wardref design review), and a second reading of it
-against the wardref specification added two cases (S1 and S2). Each row gives the failing case, its severity, the
-fix in the circuit or the benches, and the test or run that covers it. The failing cases of findings 1 to 8 quote
-the review's own arithmetic. Figures of this circuit come from the schematic, in runs/corners.md and
-runs/design_failures.txt. No limit was eased.
+against the wardref specification added two cases (S1 and S2). The drawing plan was reviewed before the layout
+(findings 9 to 13), and the first circuit's own runs gave five repairs (C1 to C5) and one case at the crossings of
+the ranges (X1). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
+or run that covers it. The failing cases of findings 1 to 13 quote the reviews' own arithmetic. Figures of this
+circuit come from the extracted layout (runs/corners.md) unless a row names the schematic (runs/schematic.md,
+with the estimated wire loads, and runs/design_failures.txt). No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ runs/design_failures.txt. No limit was eased.
        (wardref_core, wardref_vgen). The lines keep their charge, so a range change only connects devices that
        are already biased.
      - The function bench at every corner: both outputs in each range (row function) and their settling after
-       each MODE edge (row mode_settle, at most 250 us, worst 105 us at ss_cold), and the step between the
+       each MODE edge (row mode_settle, at most 250 us, worst 124 us at ss_cold), and the step between the
        ranges (row range_step, at most 1 mV).
    * - 2
      - C0 is open at DC, so ``.op`` can find the zero-current state. There the loop, noise and PSRR benches
@@ -46,14 +48,14 @@ runs/design_failures.txt. No limit was eased.
      - serious
      - The density ratio was sized on the transistors, which carry F's body effect. JD/JF is 3.25 (D 2/4,
        F 3.25/2) with VREF at 0.122 to 0.132 V.
-     - Rows drift_vref1/2 now (worst 87 ppm/C, ff_hot), and the model row once the model is built.
+     - Rows drift_vref1/2 now (worst 94 ppm/C, ss_cold_low_rc), and the model row once the model is built.
    * - 4
      - R1 drawn at 805 um is 5.9 Mohm from the kit's effective width of 0.271 um, and M12's source rises above
        its body. The core would run at about 10 nA instead of 15 nA.
      - moderate
      - R1 is ten segments of 0.35/62.3 um (4.6 Mohm from the effective width). K12/K11 is 7, not 12, because
        the transistors gave 19 nA a branch at 12 (doc/core_ratio.rst).
-     - Rows idd_sleep and idd_active (106 nA and 1.06 uA at tt).
+     - Rows idd_sleep and idd_active (105 nA and 1.05 uA at tt).
    * - 5
      - The svt and lvt slope factors differ (about 1.39 and 1.18), so the core current enters VREF by about
        4.5 mV an e-fold. R1's missing tc1 then adds silicon drift that no figure sees.
@@ -72,7 +74,7 @@ runs/design_failures.txt. No limit was eased.
        were left out.
      - moderate
      - Six sources budgeted at 100 nV/rtHz, with 8 um2 units (2/4) for flicker noise.
-     - Rows noise_vref1/2 (198 nV/rtHz worst, ff_hot). R1's thermal noise is not in ngspice's figure.
+     - Rows noise_vref1/2 (199 nV/rtHz worst, ff_hot), which include R1's thermal noise since C3.
    * - 8
      - No bench printed the mode-switch settling time, so the glitch of finding 1 would go unmeasured.
      - moderate
@@ -94,4 +96,100 @@ runs/design_failures.txt. No limit was eased.
        the startup bench missed 2 ms at every corner (3.9 ms, outputs still at 0.06 to 0.09 V at 4 ms).
      - serious
      - wardref_startup has a PC port and a second kick nfet MK2 (gate K) that pulls PC low until NG releases K.
-     - Row startup (0.074 ms worst, ss_cold).
+     - Row startup (0.075 ms worst, ss_cold).
+   * - 9
+     - Magic extracts R1 as ``sky130_fd_pr__res_xhigh_po_0p35`` with only l, so the netlist copies of the drift,
+       noise and loop benches find no R1 or no width on the extracted netlist, and every drift row fails. A
+       command bench's own ``.nodeset`` on xdut.xvg1.dn names no node of the flat netlist, ngspice only warns,
+       and the operating point can fall dead.
+     - serious
+     - R1 is ``res_xhigh_po_0p35`` in the schematic too. wardref/netlist.py finds R1 by either name, takes the
+       width from the name where the line has none, skips shorted dummies, rewrites probes below the reference
+       to their flat form on an extracted netlist, and fails a run on a nodeset to a missing node. The review
+       measured 22 % less resistance for the fixed-width device. On the kit installed here its model is the
+       generic device at w = 0.35 (459.3 kohm for 62.3 um at tt by either name), so R1 keeps its 62.3 um, and
+       the extracted segments have l = 62.3.
+     - tests/test_netlist.py (an extracted line with a dummy, width from the name, a generic line without w,
+       a missing node). Rows drift_vref1/2, noise_vref1/2 and loop on the extracted layout.
+   * - 10
+     - The kit's MIM generator draws at most 30 x 30 um, so a 32 x 32 um Cf unit is drawn 12 % small and LVS
+       fails.
+     - serious
+     - Cf is six 30 x 30 um units (about 10.9 pF) in spice/wardref.spice and in the layout. Start-up, mode
+       settling, current and drift were rerun on the schematic before drawing (startup 0.072 ms and mode_settle
+       105 us worst, runs/schematic.md).
+     - LVS of signoff/wardref_layout.toml, and rows startup and mode_settle.
+   * - 11
+     - The circuit faults patched only the schematics, so once the rows ran on the extracted layout the GDS was
+       unchanged and the faults check would fail.
+     - serious
+     - Each circuit fault patches the schematic and the layout script together (release_never_conducts: MR's
+       gate on VSS; minimum_pfet_switches: every pfet drain switch at 1/0.15), and its build is
+       ``make -B netlists layout``. Both faulted copies pass DRC and LVS.
+     - The faults check of signoff/wardref.toml on the extracted layout: release_never_conducts fails idd_sleep
+       (no live figure) and minimum_pfet_switches fails range_step (60 mV at ff_hot).
+   * - 12
+     - MPA and MPB are in wardref_core and each MPD copy in wardref_vgen, so a layout drawn leaf by leaf can't
+       interleave the mirror, and the sink under F lies apart from M11.
+     - serious
+     - layout/wardref.tcl draws the matching groups as subcells (layout/pmos.tcl: MPA, MPB, both MPD copies and
+       MB in one n-well with the four units in the centre; layout/nmos.tcl: M11, both sinks and MBN interleaved
+       with M12 around them; layout/dfr.tcl: each D/F pair with its conducting units in the centre, and R1 with a
+       dummy at each side), then the start-up, range switch and MIM arrays. LVS is flat, so the schematic keeps
+       its five blocks.
+     - LVS of signoff/wardref_layout.toml (flat, against build/spice/wardref.bare.spice).
+   * - 13
+     - With the wire loads out of spice/wardref.spice for LVS, a schematic run would have no wire loads.
+     - moderate
+     - The wire loads are spice/wireload.spice. make builds build/spice/wardref.bare.spice (LVS and the
+       extracted runs) and build/spice/wardref.wired.spice (the same with the wire loads), and the schematic runs
+       take the second with ``--schematic -D wires=wired``.
+     - runs/schematic.md (``make record-schematic``), which the README's schematic column quotes.
+   * - C1
+     - ``signoff sim signoff/wardref.toml function --corner tt`` reported range_step as not measured, because
+       0.0147 mV looks like a figure without its unit prefix.
+     - moderate
+     - The function bench lists range_step_mv in ``as_printed``.
+     - Row range_step, met at tt alone (0.0147 mV on the schematic).
+   * - C2
+     - benches/loop.sp repeated the top level's wiring, so it did not test the product netlist and could not
+       test the drawn one.
+     - moderate
+     - The loop bench is a command (wardref/loop.py) that adds the two injections inside the reference in a copy
+       of the configured netlist and runs the deck once for each, with xdut instantiated as in every bench.
+     - Row loop on the extracted layout (-9.6 dB worst, ff_hot); tests/test_netlist.py for the product of the
+       halves and the injection lines.
+   * - C3
+     - The noise figure left out R1, whose behavioural body makes no noise in ngspice.
+     - moderate
+     - wardref/noise.py runs the noise deck on the netlist and on a copy with each segment's 4kT/R, made by an
+       auxiliary resistor of the body's value shorted by a 0 V source whose current a CCCS copies across the
+       segment. The judged figure includes R1, and the figure without it is printed beside it (193.0 and
+       193.2 nV/rtHz at tt). With the copy's gain raised a thousandfold the figure rose to 7.7 uV/rtHz, so the
+       sources act.
+     - Rows noise_vref1/2; tests/test_netlist.py counts one source for each of the schematic's ten segments,
+       checks the extracted form and fails a netlist without R1.
+   * - C4
+     - At tt VREF1 departs by 43 mV after the sleep-to-active edge and by 53 mV after the active-to-sleep edge,
+       and VREF2 by about 3 mV. The settling row holds, but the wake-up comparator sees the step.
+     - moderate
+     - The function bench prints each output's largest excursion after each edge. The cause is the charge held
+       on the switched drain nodes (doc/mode_edge_excursion.rst). In the first drawing the FX tracks ran beside
+       VREF1 and the excursion up was 283 mV. The channel now shields VREF1 between the supply tracks, which gives
+       75 mV up and 53 mV down at tt and 77 mV up at worst (ff_hot).
+     - The excursion figures of the function bench at every corner (runs/signoff_run.txt).
+   * - C5
+     - runs/design_failures.sh edited schematic copies by line number, so its record broke when a schematic moved.
+     - minor
+     - Each case is a patch (runs/cases/, and the planted switch fault), applied to a copy of the project.
+     - runs/design_failures.txt (``make design-failures``).
+   * - X1
+     - At the crossings of the ranges (``make crossings``), the drift bench on the extracted layout at ss with low
+       R and C gave 11,204 ppm/C, because its ``dc temp`` sweep stepped onto the behavioural R1's false operating
+       point (doc/drift_false_operating_point.rst).
+     - serious
+     - Each temperature is its own operating point from the live guess, which also sets RS and RT, and no figure
+       is given unless every temperature is live. The crossing ss_cold_low_rc is a corner of
+       signoff/wardref.toml, so every row holds there.
+     - runs/crossings.txt (every bench at ff_hot_low_supply, ss_cold_low_rc and ff_hot_high_rc, on the schematic
+       and the extracted layout, all rows met), and every row of signoff/wardref.toml at ss_cold_low_rc.

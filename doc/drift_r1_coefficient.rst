@@ -11,5 +11,5 @@ temperature than silicon's. Through the unequal slope factors of D and F, the ex
 slope to VREF.
 
 Fix. The drift bench (wardref/drift.py) runs both ways and prints the larger drift as the judged figure. F is
-3.25/2 (JD/JF = 3.25), which splits the drift between the two runs. The worst corner is now 87 ppm/C
-(runs/corners.md).
+3.25/2 (JD/JF = 3.25), which splits the drift between the two runs. The worst corner is now 94 ppm/C
+(ss_cold_low_rc, extracted layout, runs/corners.md).

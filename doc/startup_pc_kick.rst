@@ -9,4 +9,4 @@ couple PC to the n-well, so PC follows VDD and the cascodes stay off. The kick o
 current passes the cascodes into M11, NG stays low and K is never released.
 
 Fix. wardref_startup has a PC port and MK2 (1/1, gate K), which pulls PC low until NG releases K. Start-up takes
-0.074 ms at ss_cold (runs/corners.md).
+0.075 ms at ss_cold on the extracted layout (runs/corners.md).

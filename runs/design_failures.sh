@@ -1,32 +1,33 @@
 #!/usr/bin/env bash
-# Reruns the design failures of doc/ on a copy of the project and writes runs/design_failures.txt.
-# Each variant is the failed first choice, applied by sed to a copy of a schematic. Run from the project's root.
+# Reruns the design failures of doc/ on copies of the project and writes runs/design_failures.txt.
+# Each case is the failed first choice as a patch (runs/cases/, and the planted switch fault), applied to a copy
+# of the project. Schematic runs with the estimated wire loads. Run from the project's root.
 set -uo pipefail
 root=$(pwd)
 work=$(mktemp -d)
 out=$root/runs/design_failures.txt
 trap 'rm -rf "$work"' EXIT
 
-variant() {
-    local name=$1 cell=$2 edit=$3
+case_run() {
+    local name=$1 patch=$2 bench=$3
     shift 3
-    rm -rf "$work/$name"
     mkdir -p "$work/$name"
     git ls-files -z --cached --others --exclude-standard | tar --null -T - -cf - | tar -C "$work/$name" -xf -
-    sed -i "$edit" "$work/$name/xschem/$cell.sch"
-    echo "## $name: sed '$edit' on $cell"
-    (cd "$work/$name" && make netlists > /dev/null 2>&1 || echo "netlists failed"
-     for corner in "$@"; do signoff sim signoff/wardref.toml "${bench}" --corner "$corner" 2>&1 | grep -v "^Not a sign-off"; done)
+    echo "## $name: $patch"
+    (cd "$work/$name" && patch -s -p1 < "$root/$patch" && make netlists > /dev/null 2>&1 || echo "patch or netlists failed"
+     for corner in "$@"; do
+         signoff sim signoff/wardref.toml "$bench" --corner "$corner" --schematic -D wires=wired 2>&1 | grep -v "^Not a sign-off"
+     done)
     echo
 }
 
 {
-    echo "Written by runs/design_failures.sh, $(date -u +%F). Schematic runs at the corners named."
+    echo "Written by runs/design_failures.sh, $(date -u +%F). Schematic runs with wire loads at the corners named."
     echo
-    bench=idd variant core_ratio_12 wardref_core '253s/W=14/W=24/;271s/W=14/W=24/' tt
-    bench=function variant minimum_pfet_switches wardref_vgen '69s/W=3/W=1/;70s/L=0.25/L=0.15/;195s/W=3/W=1/;196s/L=0.25/L=0.15/' ff_hot
-    bench=startup variant no_pc_kick wardref_startup '27s/lab=K/lab=VSS/' tt ss_cold ff_hot
-    bench=drift variant follower_for_flat_ngspice wardref_vgen '159s/W=3.25/W=3.5/;177s/W=3.25/W=3.5/' tt ss_cold ff_hot
+    case_run core_ratio_12 runs/cases/core_ratio_12.patch idd tt
+    case_run minimum_pfet_switches tests/faults/minimum_pfet_switches.patch function ff_hot
+    case_run no_pc_kick runs/cases/no_pc_kick.patch startup tt ss_cold ff_hot
+    case_run follower_for_flat_ngspice runs/cases/follower_for_flat_ngspice.patch drift tt ss_cold ff_hot
 
     echo "## tenfold_device: one device ten units wide against one unit, same bias"
     cat > "$work/tenfold.sp" <<DECK

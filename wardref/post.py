@@ -44,6 +44,21 @@ def function(folder):
         step = max(step, abs(active - sleep), abs(back - sleep))
     _say("range_step_mv", step * 1e3)
 
+    # the largest departure from the level held before each edge, as the comparator and the ADC see it
+    for edge, start, stop in (("up", up, down), ("down", down, time[-1] + 1)):
+        for name in OUTPUTS:
+            _say(f"excursion_{edge}_{name}_mv", excursion(time, wave[f"v({name})"], start, stop) * 1e3)
+
+
+def excursion(time, voltage, start, stop, before=10e-6):
+    """Largest absolute departure, between start and stop, from the level held just before start."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    window = (time >= start) & (time < stop)
+    if window.sum() < 2 or time[0] > start - before:
+        raise ValueError("no record around the edge")
+    level = float(np.interp(start - before, time, voltage))
+    return float(np.max(np.abs(voltage[window] - level)))
+
 
 def startup(folder):
     """Time from the start of the supply ramp until both outputs stay within 1 % of their final values."""

@@ -29,8 +29,9 @@ T {diode unit 2/4, k11 = 0.5} -20 -170 0 0 0.25 0.25 {}
 T {unit 14/4, k12/k11 = 7 gives
 about 15 na a branch with r1} -20 50 0 0 0.25 0.25 {}
 T {nfet 4/0.15, wide for a low drop at the active current} 580 50 0 0 0.25 0.25 {}
-T {ten equal 0.35/62.3 segments
-4.6 mohm in all (weff 0.271)
+T {ten equal xhigh_po_0p35 segments, l 62.3
+4.6 mohm in all (weff 0.271), the device
+that magic extracts
 rt one segment above vss
 for the active-range tap} 1420 -1120 0 0 0.25 0.25 {}
 N 1300 -1070 1300 -1030 {lab=R9}
@@ -303,64 +304,54 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l53 lab=PG}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l54 lab=ACT}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l55 lab=N12X}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -1100 0 0 {name=R1A
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -1100 0 0 {name=R1A
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -1000 0 0 {name=R1B
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -1000 0 0 {name=R1B
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -900 0 0 {name=R1C
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -900 0 0 {name=R1C
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -800 0 0 {name=R1D
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -800 0 0 {name=R1D
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -700 0 0 {name=R1E
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -700 0 0 {name=R1E
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -600 0 0 {name=R1F
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -600 0 0 {name=R1F
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -500 0 0 {name=R1G
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -500 0 0 {name=R1G
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -400 0 0 {name=R1H
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -400 0 0 {name=R1H
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -300 0 0 {name=R1I
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -300 0 0 {name=R1I
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -200 0 0 {name=R1J
-W=0.35
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -200 0 0 {name=R1J
 L=62.3
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1300 -1130 0 1 {name=l57 lab=RS}
