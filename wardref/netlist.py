@@ -126,33 +126,28 @@ def flat_probes(deck, netlist):
 
 
 def deck_text(deck, header, netlist, parameters):
-    """The deck with models, cells and its parameters, its own includes made absolute.
-
-    A parameter given here replaces the deck's own default of it."""
-    body = Path(deck).read_text().split("\n")
-
-    def absolute(line):
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        return f".include {(Path(deck).parent / match[1]).resolve()}" if match else line
-
-    # the deck's own copy of the reference gives way to the configured netlist, as signoff does for deck benches
-    def kept(line):
+    """The deck with models, cells and its parameters. A parameter given here replaces the deck's own default."""
+    deck = Path(deck)
+    lines = deck.read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
         match = re.match(r"(?i)^\.param\s+(\w+)\s*=", line)
         if match and match[1].lower() in parameters:
-            return False
+            continue
         match = re.match(r"(?i)^\.include\s+(\S+)", line)
         if match:
-            included = Path(deck).parent / match[1]
-            return not re.search(rf"(?im)^\.subckt\s+{TOP}\s", included.read_text())
-        return True
+            included = (deck.parent / match[1]).read_text()
 
-    lines = [body[0], f".include {header}", f".include {netlist}",
-             *(absolute(line) for line in body[1:] if kept(line) and line.strip().lower() != ".end"),
-             *(f".param {name}={value}" for name, value in parameters.items()), ".end", ""]
-    text = "\n".join(lines)
-    for included in re.findall(r"(?im)^\.include\s+(\S+)", text):
-        if Path(included).name == "live.sp":
-            text = text.replace(f".include {included}", flat_probes(Path(included).read_text(), Path(netlist).read_text()))
+            # the deck's own copy of the reference gives way to the configured netlist, as signoff does for deck
+            # benches; the bench's other includes are inlined, so that their probes take the netlist's names too
+            if not re.search(rf"(?im)^\.subckt\s+{TOP}\s", included):
+                body.extend(included.split("\n"))
+            continue
+        body.append(line)
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", *body,
+                      *(f".param {name}={value}" for name, value in parameters.items()), ".end", ""])
     return flat_probes(text, Path(netlist).read_text())
 
 
