@@ -17,9 +17,11 @@ A probe of FX, SX, DX and DN on the schematic at tt shows both sequences. VREF1 
 gate and its wiring, so it moves about as much more than VREF2 as its capacitance is smaller than Cf.
 
 On the extracted layout the switched nodes carry more wiring. The first drawing ran the FX tracks beside VREF1 in
-the channel and gave a 283 mV excursion up at tt; VREF1 now runs between the supply tracks, the nets that switch
+the channel and gave a 283 mV excursion up at tt (``signoff sim signoff/wardref.toml function --corner tt`` on
+that drawing). VREF1 now runs between the supply tracks, the nets that switch
 with MODE run at the far side of the channel, and each track spans only its own stubs, which gives 75 mV up and
-53 mV down at tt (``signoff sim signoff/wardref.toml function --corner tt``, extracted).
+53 mV down at tt on the extracted layout, and 77 mV up at worst, at ff_hot (runs/corners.md, the function bench's
+figures).
 
 Fix. None in the circuit. The excursion is held to the settling time by the mode_settle row, so the wake-up
 comparator must ignore VREF1 for that time after a range change. A capacitor on VREF1 would scale the excursion
