@@ -101,3 +101,10 @@ def test_excursion_needs_the_level_before_the_edge():
     time = np.arange(1e-3, 2e-3, 1e-6)
     with pytest.raises(ValueError):
         excursion(time, np.full(time.size, 0.127), 1e-3, 2e-3)
+
+
+def test_command_fails_without_signoff_variables(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert netlist.command_main("wardref.drift", lambda *arguments: {"x": 1.0}, ["benches/drift.sp"]) == 1
+    assert "x = " not in capsys.readouterr().out

@@ -8,9 +8,9 @@ judged figure is the larger drift of the two runs. Run as python3 -m wardref.dri
 import sys
 
 from .measure import box_drift_ppm
-from .netlist import environment, run_deck, with_r1_coefficient
+from .netlist import command_main, run_deck, with_r1_coefficient
 from .post import OUTPUTS
-from .raw import RawError, read_raw
+from .raw import read_raw
 
 
 def run(folder, name, deck, header, netlist, active):
@@ -18,27 +18,19 @@ def run(folder, name, deck, header, netlist, active):
     return read_raw(raw, ["temperature", *OUTPUTS])
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m wardref.drift DECK", file=sys.stderr)
-        return 2
-    try:
-        folder, header, netlist, active = environment()
-        copy = folder / "cells_r1tc.spice"
-        copy.write_text(with_r1_coefficient(netlist.read_text()))
-        runs = {"plain": run(folder, "drift_plain", argv[0], header, netlist, active),
-                "r1tc": run(folder, "drift_r1tc", argv[0], header, copy, active)}
-    except (KeyError, OSError, ValueError, RawError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def measure(deck, folder, header, netlist, active):
+    copy = folder / "cells_r1tc.spice"
+    copy.write_text(with_r1_coefficient(netlist.read_text()))
+    runs = {"plain": run(folder, "drift_plain", deck, header, netlist, active),
+            "r1tc": run(folder, "drift_r1tc", deck, header, copy, active)}
+    figures = {}
     for output in OUTPUTS:
         drifts = {name: box_drift_ppm(data["temperature"], data[output]) for name, data in runs.items()}
         for name, drift in drifts.items():
-            print(f"drift_{output}_{name}_ppm = {drift:.6g}")
-        print(f"drift_{output}_ppm = {max(drifts.values()):.6g}")
-    return 0
+            figures[f"drift_{output}_{name}_ppm"] = drift
+        figures[f"drift_{output}_ppm"] = max(drifts.values())
+    return figures
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("wardref.drift", measure))

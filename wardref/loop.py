@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from .netlist import environment, run_deck, with_lines_in_top
+from .netlist import command_main, run_deck, with_lines_in_top
 from .raw import RawError, read_raw
 
 INJECTIONS = ["iinj_pg 0 PG dc 0 ac {inj_pg}", "iinj_ng 0 NG dc 0 ac {inj_ng}"]
@@ -26,31 +26,18 @@ def loop_gain(forward, back):
     return np.real(forward["frequency"]), 20 * np.log10(np.abs(gain))
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m wardref.loop DECK", file=sys.stderr)
-        return 2
-    try:
-        folder, header, netlist, active = environment()
-        copy = folder / "cells_injected.spice"
-        copy.write_text(with_lines_in_top(netlist.read_text(), INJECTIONS))
-        forward = run(folder, "loop_pg", argv[0], header, copy, {"active": active, "inj_pg": 1, "inj_ng": 0})
-        back = run(folder, "loop_ng", argv[0], header, copy, {"active": active, "inj_pg": 0, "inj_ng": 1})
-        if not np.array_equal(forward["frequency"], back["frequency"]):
-            raise RawError("the two injection runs were swept over different frequencies")
-    except (KeyError, OSError, ValueError, RawError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def measure(deck, folder, header, netlist, active):
+    copy = folder / "cells_injected.spice"
+    copy.write_text(with_lines_in_top(netlist.read_text(), INJECTIONS))
+    forward = run(folder, "loop_pg", deck, header, copy, {"active": active, "inj_pg": 1, "inj_ng": 0})
+    back = run(folder, "loop_ng", deck, header, copy, {"active": active, "inj_pg": 0, "inj_ng": 1})
+    if not np.array_equal(forward["frequency"], back["frequency"]):
+        raise RawError("the two injection runs were swept over different frequencies")
     frequency, gain = loop_gain(forward, back)
     if not np.all(np.isfinite(gain)):
-        print("error: the loop gain is not finite", file=sys.stderr)
-        return 1
-    print(f"gain_dc_db = {gain[0]:.6g}")
-    print(f"gain_peak_db = {gain.max():.6g}")
-    print(f"gain_peak_hz = {frequency[int(np.argmax(gain))]:.6g}")
-    return 0
+        raise ValueError("the loop gain is not finite")
+    return {"gain_dc_db": gain[0], "gain_peak_db": gain.max(), "gain_peak_hz": frequency[int(np.argmax(gain))]}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("wardref.loop", measure))

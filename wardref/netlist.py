@@ -9,7 +9,10 @@ dummy and is left alone.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from .raw import RawError
 
 # res_xhigh_po body, from the kit's model card
 TC1 = "(-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)"
@@ -187,3 +190,20 @@ def run_deck(folder, name, deck, header, netlist, parameters, written):
         if (folder / raw).exists():
             (folder / raw).rename(kept[raw])
     return kept
+
+
+def command_main(module, measure, argv=None):
+    """The body of a command bench: measure(deck, folder, header, netlist, active) returns {figure: value}, which
+    is printed for signoff. Any failure to simulate or to read a run exits 1 with no figure."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(f"usage: python3 -m {module} DECK", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(argv[0], *environment())
+    except (KeyError, OSError, ValueError, RawError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -8,9 +8,9 @@ project's root.
 import sys
 
 from .measure import spot_noise
-from .netlist import environment, run_deck, with_r1_noise
+from .netlist import command_main, run_deck, with_r1_noise
 from .post import OUTPUTS
-from .raw import RawError, read_raw
+from .raw import read_raw
 
 
 def run(folder, name, deck, header, netlist):
@@ -23,25 +23,17 @@ def run(folder, name, deck, header, netlist):
     return densities
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m wardref.noise DECK", file=sys.stderr)
-        return 2
-    try:
-        folder, header, netlist, _ = environment()
-        copy = folder / "cells_r1noise.spice"
-        copy.write_text(with_r1_noise(netlist.read_text()))
-        without = run(folder, "noise_without_r1", argv[0], header, netlist)
-        judged = run(folder, "noise_with_r1", argv[0], header, copy)
-    except (KeyError, OSError, ValueError, RawError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def measure(deck, folder, header, netlist, active):
+    copy = folder / "cells_r1noise.spice"
+    copy.write_text(with_r1_noise(netlist.read_text()))
+    without = run(folder, "noise_without_r1", deck, header, netlist)
+    judged = run(folder, "noise_with_r1", deck, header, copy)
+    figures = {}
     for output in OUTPUTS:
-        print(f"vn_{output}_without_r1_nv = {without[output]:.6g}")
-        print(f"vn_{output}_nv = {judged[output]:.6g}")
-    return 0
+        figures[f"vn_{output}_without_r1_nv"] = without[output]
+        figures[f"vn_{output}_nv"] = judged[output]
+    return figures
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_main("wardref.noise", measure))
