@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 300
 
 .PHONY: all netlists layout test check signoff function bench sweep-temp montecarlo record record-schematic crossings \
-	design-failures clean
+	design-failures model-fault release datasheet clean
 
 all: netlists layout
 
@@ -62,18 +62,26 @@ bench: netlists layout
 # longer sweeps, recorded in runs/ whatever their verdict
 sweep-temp: netlists layout
 	@mkdir -p runs
-	@status=0; for corner in tt ss_cold ff_hot ss_cold_low_rc; do \
+	@status=0; { echo "Written by make sweep-temp, $$(date -u +%F), from signoff sim $(CONFIG) drift at vdd=1.5,1.8,1.95."; \
+	  echo "Extracted layout."; echo; \
+	  for corner in tt ss_cold ff_hot ss_cold_low_rc; do \
 		signoff sim $(CONFIG) drift --corner $$corner --at vdd=1.5,1.8,1.95 || status=1; \
-	done > runs/sweep_temp.txt 2>&1; cat runs/sweep_temp.txt; exit $$status
+	  done; } > runs/sweep_temp.txt 2>&1; cat runs/sweep_temp.txt; exit $$status
+
+# the mismatch run, and each sample's outputs and range differences in runs/montecarlo_samples.csv
+MISMATCH_RUNS := build/signoff/wardref.sim.mismatch/spec/mismatch
 
 montecarlo: netlists layout
 	@mkdir -p runs
-	@signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) > runs/montecarlo_tt.txt 2>&1; \
-	status=$$?; cat runs/montecarlo_tt.txt; exit $$status
+	@{ echo "Written by make montecarlo, $$(date -u +%F), from signoff sim $(CONFIG) mismatch --samples $(SAMPLES)."; \
+	  echo "Extracted layout."; echo; \
+	  signoff sim $(CONFIG) mismatch --corner tt --samples $(SAMPLES) 2>&1; } > runs/montecarlo_tt.txt; \
+	status=$$?; python3 -m wardref.samples $(MISMATCH_RUNS) runs/montecarlo_samples.csv >> runs/montecarlo_tt.txt \
+	  || status=1; cat runs/montecarlo_tt.txt; exit $$status
 
 # the corner tables that README.md quotes: a whole run on the extracted layout, and every bench on the schematic
 # with its estimated wire loads
-BENCHES := function startup drift psrr noise idd mismatch loop
+BENCHES := function startup drift psrr noise idd mismatch loop model
 VALUES := awk -F, 'NR == 1 {print "| Row | Where | Value | Unit |"; print "|---|---|---|---|"; next} {print "| " $$1 " | " $$2 " | " $$3 " | " $$4 " |"}'
 
 record: netlists layout
@@ -83,7 +91,10 @@ record: netlists layout
 	  cat build/signoff/wardref/spec/table.md; echo; echo "Each value behind the rows:"; echo; \
 	  $(VALUES) build/signoff/wardref/spec/values.csv; echo; echo "The function bench's own figures, by corner:"; \
 	  for log in build/signoff/wardref/spec/function/*/post.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
-	    echo; sed 's/^/    /' $$log; done; } > runs/corners.md; cat runs/signoff_run.txt; exit $$status
+	    echo; sed 's/^/    /' $$log; done; echo; echo "The model bench's own figures, by corner and range:"; \
+	  for log in build/signoff/wardref/spec/model/*/command.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
+	    echo; grep -E '^[a-z0-9_]+ = ' $$log | grep -v '^op_' | sed 's/^/    /'; done; } > runs/corners.md; \
+	cat runs/signoff_run.txt; exit $$status
 
 record-schematic: netlists layout
 	@mkdir -p runs
@@ -109,6 +120,24 @@ crossings: netlists layout
 
 design-failures: netlists
 	bash runs/design_failures.sh
+
+# err_mv of the clean design and of the planted follower slip at every corner
+model-fault: netlists layout
+	bash runs/model_fault.sh
+
+# the datasheet's plots in doc/, drawn from the runs that make record and make montecarlo leave
+# the release bars of every configuration, recorded whatever they say
+release: netlists layout
+	@mkdir -p runs
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		signoff run $$config --release > runs/release_$$name.txt 2>&1 || status=1; \
+		echo "$$config: $$(tail -1 runs/release_$$name.txt)"; \
+	done; exit $$status
+
+# the datasheet's table and plots, from the runs of make record, make record-schematic and make montecarlo
+datasheet:
+	python3 doc/datasheet_table.py
+	python3 doc/datasheet_plots.py
 
 clean:
 	rm -rf build

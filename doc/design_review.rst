@@ -4,7 +4,7 @@ Design review
 The wardref architecture was reviewed before design work began (wardref design review), and a second reading of it
 against the wardref specification added two cases (S1 and S2). The drawing plan was reviewed before the layout
 (findings 9 to 13), and the first circuit's own runs gave five repairs (C1 to C5) and one case at the crossings of
-the ranges (X1). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
+the ranges (X1). The model's plan was reviewed before the model was written (findings 14 to 18). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
 or run that covers it. The failing cases of findings 1 to 13 quote the reviews' own arithmetic. Figures of this
 circuit come from the extracted layout (runs/corners.md) unless a row names the schematic (runs/schematic.md,
 with the estimated wire loads, and runs/design_failures.txt). No limit was eased.
@@ -193,3 +193,46 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
        signoff/wardref.toml, so every row holds there.
      - runs/crossings.txt (every bench at ff_hot_low_supply, ss_cold_low_rc and ff_hot_high_rc, on the schematic
        and the extracted layout, all rows met), and every row of signoff/wardref.toml at ss_cold_low_rc.
+   * - 14
+     - The sink under F sits at VDS = VREF and M11 at 0.40 to 0.51 V, so the sink carries 4.5 to 6.5 % less than
+       M11, and VREF1 lies 1.5 to 1.8 mV above an ideal pair fed with M11's current.
+     - serious
+     - The model bench runs M11 with one sink unit, its drain swept about VREF, over current and temperature, and
+       the model takes IF as the fitted ratio r(T, VREF, I) times the core current. The fitted ratio at 27 C,
+       125 mV and 15 nA is 0.940 (ss_cold) to 0.944 (ff_hot).
+     - Row model (err_mv at most 0.085 mV at every corner in both ranges); the ratio is printed as sink_ratio
+       (runs/model_fault.txt).
+   * - 15
+     - A constant beta in [...] / (1 + beta) overstates VREF by 0.72 to 0.88 mV.
+     - serious
+     - The model solves VGS,D = VGS,F(VSB = VREF) + VREF with F's threshold fitted against its source voltage
+       (wardref/model.py). The bench prints the first-order form's excess beside it, with the tangent at 0.12 V.
+       On this kit its largest over 0 to 70 C is 0.68 to 0.76 mV, depending on the corner.
+     - Row model; constant_beta_shift_mv in runs/model_fault.txt; tests/test_model.py checks the solved output
+       against a value worked by hand and the fitted body effect against a synthetic curve.
+   * - 16
+     - F's unit narrowed from 3.25 to 3.1 um moves VREF1 by only 1.3 to 1.5 mV, so with the clean model's error a
+       faulted design could pass and a clean one fail.
+     - serious
+     - The planted slip (tests/faults/follower_widened.patch) widens all ten F units to 3.5 um in the schematic
+       and the layout script together, so LVS stays clean. The clean design's worst err_mv is 0.085 mV and the
+       faulted one's 2.75 to 2.91 mV at every corner, so the shift is well beyond 1 mV plus the clean error.
+     - The fault of signoff/wardref.toml (fails = "spec:model"); runs/model_fault.txt (``make model-fault``)
+       records err_mv of both at every corner.
+   * - 17
+     - With wardref drawn as one cell, the flat netlist has no core, D or F to run alone, and fitting blocks
+       from the compared netlist makes the model follow the circuit and hides the slip.
+     - serious
+     - The model bench writes its block decks as kit device lines at the model's own sizes, including only
+       $SIGNOFF_HEADER, and uses $SIGNOFF_NETLIST only for the whole-circuit sweep.
+     - tests/test_model.py checks that each block deck includes only the header, names no part of the reference
+       and draws F at 3.25 um; the fault above shows that the slip is not followed.
+   * - 18
+     - err_mv compares only the curves without R1's coefficient, so a model that applies tc1 with the wrong sign
+       or from 27 C keeps err_mv and prints a drift with the coefficient far from the transistors'.
+     - moderate
+     - The model applies tc1 and tc2 of the kit's model card from 25 C, at the corner's sheet resistance, to R1's
+       body, and the bench compares it with the transistors' copy that carries the same coefficient
+       (err_r1tc_mv). The datasheet quotes the transistors' run as the drift and the model's beside it.
+     - Row model_r1tc of signoff/wardref.toml (at most 1 mV, worst 0.078 mV); tests/test_model.py checks the
+       coefficient's sign and its 25 C reference.

@@ -1,0 +1,218 @@
+wardref datasheet
+=================
+
+wardref is a dual-output nanowatt voltage reference for SKY130 (sky130A, 1.8 V devices). One self-biased
+subthreshold current core biases two identical threshold-difference generators. Each generator runs an
+nfet_01v8 diode D from a mirrored copy of the core current and follows its gate with an nfet_01v8_lvt source
+follower F, so each output is the threshold difference of the two device types plus a PTAT term set by their
+current-density ratio. VREF1 serves a wake-up comparator. VREF2 has its own 10.9 pF MIM filter and serves an
+acquisition ADC, so comparator kickback stays off the ADC reference. MODE selects a sleep range of about 15 nA a
+branch or an active range at ten times that, with every current density kept, so both outputs stay put. There is
+no trim.
+
+Every figure here names its run. Figures of the extracted layout (Magic, capacitance only) come from the whole
+sign-off run that ``make record`` makes (runs/signoff_run.txt and runs/corners.md). Figures of the schematic, with
+its estimated wire loads, come from ``make record-schematic`` (runs/schematic.md). Model figures come from the
+model bench in both of those runs and in runs/model_fault.txt. The plots are drawn from the same runs by
+``make datasheet``, and each names its run under the plot.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.5 to 1.95 V
+   * - VSS
+     - supply
+     - ground, also the substrate of every nfet
+   * - MODE
+     - input
+     - CMOS level from the VDD domain; high selects the active range, low the sleep range
+   * - VREF1
+     - output
+     - reference for the wake-up comparator, about 127 mV, high impedance, no capacitor of its own
+   * - VREF2
+     - output
+     - reference for the ADC, about 127 mV, with 10.9 pF to VSS inside the cell
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.5 to 1.95 V, rising from 0 V in 10 us or slower through 100 ohm in the testbenches
+   * - Temperature
+     - 0 to 70 C
+   * - MODE driver
+     - a standard cell inverter (sky130_fd_sc_hd__inv_1) through 1 kohm in the testbenches
+   * - VREF1 load
+     - a gate, the comparator's input (nfet_01v8 4/1 in the testbenches)
+   * - VREF2 load
+     - the ADC's sampled capacitance (a 22 um by 22 um MIM capacitor in the testbenches)
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, high R and C), ff_hot (ff, 1.95 V, 70 C, low R and
+C) and ss_cold_low_rc (ss, 1.5 V, 0 C, low R and C). Every bench that sweeps temperature runs from 0 to 70 C at
+the corner's supply.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners and typical is the tt value. The range column gives the range
+the figure was measured in, and "both" a figure of the range change itself. The table is written by
+doc/datasheet_table.py from the run folders of ``make record`` (extracted), ``make record-schematic``
+(schematic) and ``make montecarlo`` (mismatch, runs/montecarlo_tt.txt and runs/montecarlo_samples.csv). The
+bench column names the bench of signoff/wardref.toml that printed each figure.
+
+.. include:: datasheet_table.rst
+
+The layout is 675.8 um by 98.2 um, 65,434 um2 (signoff/wardref_layout.toml, runs/signoff_run.txt). Its DRC is
+clean in both decks and it matches its schematic.
+
+Output voltage against temperature
+----------------------------------
+
+.. image:: datasheet_vref_temperature.png
+
+ngspice gives the res_xhigh_po body no temperature coefficient, so the drift bench runs the extracted netlist twice,
+as ngspice simulates R1 and with the model card's tc1 and tc2 put back on every R1 segment, and the judged drift
+is the larger of the two. With R1's coefficient the core current falls faster with temperature, which tilts both
+outputs upwards. The judged drift is at most 94 ppm/C at the corners (runs/corners.md) and at most 107 ppm/C at
+every corner and at 1.5, 1.8 and 1.95 V (ss_cold_low_rc at 1.95 V, runs/sweep_temp.txt, ``make sweep-temp``,
+extracted). The model's drift stands beside the transistors' in the table and follows it within the model's
+error. VREF2 follows VREF1 within a microvolt at every point, so only VREF1 is drawn.
+
+.. image:: datasheet_idd_temperature.png
+
+The supply current rises with temperature, from 83 nA at ss_cold to 166 nA at ff_hot in the sleep range and ten
+times that in the active range (the drift bench, extracted).
+
+Start-up
+--------
+
+.. image:: datasheet_startup.png
+
+C0 pulls PG and PC low as the supply rises, and MR releases them once NG conducts. Both outputs are within 1 % of
+their final value 75 us after the supply ramp at worst (ss_cold, startup bench, extracted).
+
+Range change
+------------
+
+.. image:: datasheet_mode_edges.png
+
+Each range change connects or disconnects the nine extensions of every device by their drains, so the switched
+drain nodes share their charge with the outputs. VREF1 departs by up to 77 mV after the edge to the active range
+and 60 mV after the return to sleep, and VREF2, behind Cf, by up to 12 mV. Both outputs are back within 1 % at
+most 124 us after either edge (ss_cold, function bench, extracted), so the wake-up comparator must ignore VREF1
+for 250 us after a range change (doc/mode_edge_excursion.rst).
+
+On the nominal circuit the outputs differ between the ranges by at most 0.014 mV. Mismatch gives each part its
+own difference, because the sleep range runs on one unit of each device and the active range on ten. Over 300
+samples at tt the active range's output less the sleep range's has a sigma of 2.7 mV for VREF1 and 2.6 mV for
+VREF2, and 8.8 mV at most (runs/montecarlo_samples.csv).
+
+.. image:: datasheet_mismatch.png
+
+Supply rejection and noise
+--------------------------
+
+.. image:: datasheet_psrr.png
+
+.. image:: datasheet_noise.png
+
+The noise bench runs .noise in the active range. The res_xhigh_po body makes no noise in ngspice, so the judged
+run adds each segment's thermal noise through a noiseless copy (wardref/noise.py), and the figure without it is
+printed beside it. R1 gives about 8 nV/rtHz of the 193 nV/rtHz at tt. The spot noise is flicker noise of the
+subthreshold devices for the most part, which the active range's tenfold area lowers.
+
+The model's spot noise follows from the fitted transconductances and from the drain-current noise of one unit of
+each kind, which the model bench measures at the model's own currents. It gives 199 nV/rtHz at tt against 193 from
+.noise, and R1's share as 4.9 nV/rtHz against 7.7, because that share depends on the small difference of D's and
+F's slopes.
+
+The model
+---------
+
+wardref/model.py solves each output from device curves fitted at the corner:
+
+    VGS,D(ID, T) = VGS,F(IF, T, VSB = VREF) + VREF
+
+with VGS = Vth + n VT ln(J/J0) at density J = I/(W/L) and J0 = 10 nA per square. Vth is quadratic and n linear
+in temperature, and F's threshold and slope also depend on its source voltage. The core current solves
+I R1 (1 + beta12) = nD VT ln(K12/K11) with K12/K11 = 7, ID is a 1:1 copy of it, and IF is the sink's share
+r(T, VREF, I) of it. The model holds the design's sizes itself (D 2/4, F 3.25/2, M11 and each sink 2/4, M12 14/4,
+R1 ten res_xhigh_po_0p35 segments of 62.3 um), so a size that the drawn circuit changes is not followed by the
+model.
+
+The model bench (wardref/model_bench.py) writes its block decks as kit device lines that include only the corner's
+header: D alone over current and temperature, F over current, temperature and source voltage, M11 with one sink
+unit held at VREF, and the core with a 1:1 mirror, each from 0 to 70 C. The configured netlist serves only the
+whole-circuit temperature sweep that the model is compared with. At tt the fitted parameters are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter (27 C)
+     - Value
+     - Unit
+   * - D's VGS at J0
+     - 418.3
+     - mV
+   * - its temperature coefficient
+     - -1141
+     - uV/C
+   * - D's slope factor nD
+     - 1.622
+     -
+   * - F's VGS at J0 and VSB = 0
+     - 316.2
+     - mV
+   * - F's body effect dVth/dVSB at 125 mV
+     - 0.200
+     -
+   * - F's slope factor nF at 125 mV
+     - 1.358
+     -
+   * - sink current over M11's at 125 mV and 15 nA
+     - 0.942
+     -
+   * - M12's body effect beta12
+     - 0.166
+     -
+   * - R1, sleep range
+     - 4.593
+     - Mohm
+   * - R1's tc1 at the corner's sheet resistance
+     - -2470
+     - ppm/C
+
+The model follows both outputs within 0.085 mV over 0 to 70 C at every corner in both ranges, and within 0.078 mV
+with R1's coefficient applied in both the model and the transistors (the table, and runs/model_fault.txt). The
+first-order form (VGS,D - VGS,F at VSB = 0) / (1 + beta), with beta the tangent at 0.12 V, would overstate VREF by
+about 0.7 mV (constant_beta_shift_mv in runs/model_fault.txt), which is why the model solves F's threshold at VSB =
+VREF.
+
+.. image:: datasheet_model.png
+
+The planted follower slip (tests/faults/follower_widened.patch) widens every F unit from 3.25 to 3.5 um in the
+schematic and the layout. It raises both outputs by about 2.8 mV, and the model, which keeps 3.25 um, then misses
+them by 2.75 to 2.91 mV at every corner (runs/model_fault.txt), so the model row fails on it.
+
+What was not run
+----------------
+
+Mismatch ran on the extracted layout at tt only, as the specification asks, and not on the schematic. Noise ran in
+the active range only. The model's noise leaves out the cascodes, the range switches and the start-up devices.
+The drift with R1's coefficient rests on the kit's model card, because ngspice drops that coefficient.

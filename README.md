@@ -51,7 +51,8 @@ makes (`make record`, runs/corners.md), or from the schematic with its estimated
 | Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 199 | ff_hot | 199 | met |
 | Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 127 | ss_cold_low_rc | 128 | met |
 | Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1267 | ss_cold_low_rc | 1282 | met |
-| Model against transistors (mV) | at most 1 | | | | not built |
+| Model against transistors, 0 to 70 C (mV) | at most 1 | 0.085 | ss_cold, active | 0.104 | met |
+| The same with R1's coefficient in both (mV) | at most 1, own row | 0.078 | ss_cold, active | 0.111 | met |
 
 The 300-sample line is runs/montecarlo_tt.txt (`make montecarlo`, extracted). The drift over 1.5 to 1.95 V at
 every corner (runs/sweep_temp.txt, `make sweep-temp`, extracted) is at most 107 ppm/C, at ss_cold_low_rc and
@@ -64,6 +65,12 @@ once as ngspice gives R1 and once with the model card's tc1 and tc2 applied to e
 copy (wardref/drift.py), and the judged figure is the larger. The noise bench adds each segment's thermal noise in
 its copy (wardref/noise.py) and prints the figure without R1 beside the judged one. Mismatch is largest in the
 sleep range, where only the unit devices conduct.
+
+The Python model (wardref/model.py) solves each output from device curves that the model bench fits at each
+corner to block runs of its own, at the design's sizes, and is compared with the whole circuit's temperature
+sweep. The planted follower slip moves both outputs by about 2.8 mV, which the model, keeping its own sizes,
+misses by 2.75 to 2.91 mV at every corner (runs/model_fault.txt, `make model-fault`). doc/datasheet.rst is the
+reference manual, with the full table of characteristics and its plots.
 
 The function bench also prints the largest excursion of each output after each MODE edge. On the extracted
 layout at tt VREF1 moves by 76 mV after the sleep-to-active edge and 53 mV after the return, and VREF2, behind Cf,
@@ -110,12 +117,12 @@ doc/layout_png.py from build/layout/wardref.gds.
 | spice/wireload.spice | the estimated wire loads, which make adds for schematic runs only |
 | layout/ | the Magic Tcl script of the drawn reference (wardref.tcl) and of its matching groups |
 | benches/ | ngspice decks, one for each group of figures |
-| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, worst corner) and the command benches that work on copies of the netlist (drift, noise, loop) |
+| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, worst corner), the command benches that work on copies of the netlist (drift, noise, loop), the model (model.py) and its bench (model_bench.py) |
 | signoff/ | the sign-off configurations, their locked limits, and the pending list |
 | sweeps/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests of the package, their cases, and the planted faults |
 | runs/ | recorded runs, and the design-failure cases with their script |
-| doc/ | the design review table, the notes on design failures, and the layout picture with its script |
+| doc/ | the datasheet (datasheet.rst) with its table, plots and their scripts, the design review table, the notes on design failures, and the layout picture with its script |
 
 ## Running
 
@@ -132,7 +139,7 @@ python3 -m pip install -e ".[test]" && make function
 builds the netlists and the layout and runs the function bench at the typical corner on the extracted layout, and
 
 ```
-python3 -m pip install -e ".[test]" && make check
+python3 -m pip install -e ".[test,datasheet]" && make check
 ```
 
 runs the tests: pytest, then `signoff run` whole on every configuration in signoff/ (signoff/wardref.toml, every
@@ -140,10 +147,15 @@ row on the extracted layout, and signoff/wardref_layout.toml, DRC, LVS and the d
 the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner. The longer runs record their
 output in runs/ whatever the verdict: `make record` and `make record-schematic` (the tables above),
 `make sweep-temp` (drift at every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples),
-`make crossings` and `make design-failures`. `$PYTHON_EXE doc/layout_png.py build/layout/wardref.gds
-doc/wardref_layout.png` redraws the layout picture.
+`make crossings`, `make design-failures` and `make model-fault` (err_mv of the clean design and of the planted
+follower slip). `make release` records `signoff run --release` on each configuration. `make datasheet` writes
+doc/datasheet_table.rst and the plots from the runs of `make record`, `make record-schematic` and
+`make montecarlo`; it needs matplotlib (`pip install -e ".[datasheet]"`).
+`$PYTHON_EXE doc/layout_png.py build/layout/wardref.gds doc/wardref_layout.png` redraws the layout picture.
 
 ## Open items
 
-signoff/pending lists what is not built or not met. At present that is the Python model, its bench and its
-planted fault, and the datasheet.
+signoff/pending lists what is not built or not met, and CI prints it. At present it is empty: every row of the
+specification and every project row is met at every corner on the extracted layout, and signoff/wardref.toml and
+signoff/wardref_layout.toml both end SIGNOFF PASS (runs/signoff_run.txt, runs/release_wardref.txt and
+runs/release_wardref_layout.txt).

@@ -20,9 +20,10 @@ Written by make record from signoff run signoff/wardref.toml, 2026-12-23. Extrac
 | VREF2 spot noise at 1 kHz, active range, .noise | at most 400 | 198.67 | nV/rtHz | ff_hot | 182.27 | 198.67 | met |
 | Supply current, sleep range, 1.8 V and 27 C | at most 180 | 126.97 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 92.976 | 126.97 | met |
 | Supply current, active range, 1.8 V and 27 C | at most 1800 | 1267.4 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 928.15 | 1267.4 | met |
-| Model against transistors: largest error of either output over 0 to 70 C | at most 1 |  | mV |  |  |  | not measured |
+| Model against transistors: largest error of either output over 0 to 70 C | at most 1 | 0.08516 | mV | ss_cold active=1 | 0.033196 | 0.08516 | met |
 | Slower output's settling to 1% after either MODE edge | at most 250 | 123.93 | us | ss_cold | 88.555 | 123.93 | met |
 | Largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.014119 | mV | ss_cold | 0.0083532 | 0.014119 | met |
+| Model against transistors with R1's coefficient in both: largest error of either output over 0 to 70 C | at most 1 | 0.078059 | mV | ss_cold active=1 | 0.028416 | 0.078059 | met |
 
 Each value behind the rows:
 
@@ -141,6 +142,14 @@ Each value behind the rows:
 | idd_active | ss_cold temp=27 vdd=1.8 | 928.147 | nA |
 | idd_active | ff_hot temp=27 vdd=1.8 | 1213.46 | nA |
 | idd_active | ss_cold_low_rc temp=27 vdd=1.8 | 1267.38 | nA |
+| model | tt active=0 | 0.0348733 | mV |
+| model | tt active=1 | 0.0331963 | mV |
+| model | ss_cold active=0 | 0.0783 | mV |
+| model | ss_cold active=1 | 0.0851601 | mV |
+| model | ff_hot active=0 | 0.0697289 | mV |
+| model | ff_hot active=1 | 0.064338 | mV |
+| model | ss_cold_low_rc active=0 | 0.0400449 | mV |
+| model | ss_cold_low_rc active=1 | 0.0378162 | mV |
 | mode_settle | tt | 113.873 | us |
 | mode_settle | ss_cold | 123.932 | us |
 | mode_settle | ff_hot | 98.1072 | us |
@@ -149,6 +158,14 @@ Each value behind the rows:
 | range_step | ss_cold | 0.0141194 | mV |
 | range_step | ff_hot | 0.0111654 | mV |
 | range_step | ss_cold_low_rc | 0.00871838 | mV |
+| model_r1tc | tt active=0 | 0.0552171 | mV |
+| model_r1tc | tt active=1 | 0.0512945 | mV |
+| model_r1tc | ss_cold active=0 | 0.071732 | mV |
+| model_r1tc | ss_cold active=1 | 0.0780588 | mV |
+| model_r1tc | ff_hot active=0 | 0.0624322 | mV |
+| model_r1tc | ff_hot active=1 | 0.0596334 | mV |
+| model_r1tc | ss_cold_low_rc active=0 | 0.0364175 | mV |
+| model_r1tc | ss_cold_low_rc active=1 | 0.0284156 | mV |
 
 The function bench's own figures, by corner:
 
@@ -203,3 +220,205 @@ tt:
     excursion_up_vref2_mv = 4.95991
     excursion_down_vref1_mv = 53.1447
     excursion_down_vref2_mv = 10.0646
+
+The model bench's own figures, by corner and range:
+
+ff_hot_active_0:
+
+    err_mv = 0.0697289
+    err_r1tc_mv = 0.0624322
+    fit_diode_mv = 1.0068
+    fit_follower_mv = 1.39862
+    fit_sink = 0.00919578
+    fit_beta12 = 0.00190936
+    model_drift_plain_ppm = 25.1685
+    model_drift_r1tc_ppm = 83.6687
+    constant_beta_shift_mv = 0.704992
+    vth_d_mv = 400.771
+    vth_d_tc_uv_per_c = -1144.2
+    n_d = 1.62055
+    vth_f_mv = 293.819
+    beta_f = 0.200028
+    n_f = 1.35536
+    sink_ratio = 0.944084
+    beta12 = 0.183799
+    r1_mohm = 3.90375
+    r1_tc1_ppm = -2320
+    model_vn_nv = 201.596
+    model_vn_r1_nv = 5.7262
+    model_vn_without_r1_nv = 201.515
+
+ff_hot_active_1:
+
+    err_mv = 0.064338
+    err_r1tc_mv = 0.0596334
+    fit_diode_mv = 1.0068
+    fit_follower_mv = 1.39862
+    fit_sink = 0.00919578
+    fit_beta12 = 0.00190922
+    model_drift_plain_ppm = 25.1716
+    model_drift_r1tc_ppm = 83.6656
+    constant_beta_shift_mv = 0.704997
+    vth_d_mv = 400.771
+    vth_d_tc_uv_per_c = -1144.2
+    n_d = 1.62055
+    vth_f_mv = 293.819
+    beta_f = 0.200028
+    n_f = 1.35536
+    sink_ratio = 0.944084
+    beta12 = 0.1838
+    r1_mohm = 3.90382
+    r1_tc1_ppm = -2320
+    model_vn_nv = 201.597
+    model_vn_r1_nv = 5.72625
+    model_vn_without_r1_nv = 201.516
+
+ss_cold_active_0:
+
+    err_mv = 0.0783
+    err_r1tc_mv = 0.071732
+    fit_diode_mv = 0.985185
+    fit_follower_mv = 1.4421
+    fit_sink = 0.00938623
+    fit_beta12 = 0.00172828
+    model_drift_plain_ppm = 83.7148
+    model_drift_r1tc_ppm = 49.0721
+    constant_beta_shift_mv = 0.7607
+    vth_d_mv = 435.886
+    vth_d_tc_uv_per_c = -1137.03
+    n_d = 1.62467
+    vth_f_mv = 339.646
+    beta_f = 0.200192
+    n_f = 1.36155
+    sink_ratio = 0.940141
+    beta12 = 0.158153
+    r1_mohm = 5.28144
+    r1_tc1_ppm = -2620
+    model_vn_nv = 200.21
+    model_vn_r1_nv = 4.29606
+    model_vn_without_r1_nv = 200.164
+
+ss_cold_active_1:
+
+    err_mv = 0.0851601
+    err_r1tc_mv = 0.0780588
+    fit_diode_mv = 0.985185
+    fit_follower_mv = 1.4421
+    fit_sink = 0.00938623
+    fit_beta12 = 0.00172825
+    model_drift_plain_ppm = 83.7184
+    model_drift_r1tc_ppm = 49.0686
+    constant_beta_shift_mv = 0.760705
+    vth_d_mv = 435.886
+    vth_d_tc_uv_per_c = -1137.03
+    n_d = 1.62467
+    vth_f_mv = 339.646
+    beta_f = 0.200192
+    n_f = 1.36155
+    sink_ratio = 0.940141
+    beta12 = 0.158153
+    r1_mohm = 5.28153
+    r1_tc1_ppm = -2620
+    model_vn_nv = 200.213
+    model_vn_r1_nv = 4.2961
+    model_vn_without_r1_nv = 200.167
+
+ss_cold_low_rc_active_0:
+
+    err_mv = 0.0400449
+    err_r1tc_mv = 0.0364175
+    fit_diode_mv = 0.985185
+    fit_follower_mv = 1.4421
+    fit_sink = 0.00938623
+    fit_beta12 = 0.00153493
+    model_drift_plain_ppm = 22.6987
+    model_drift_r1tc_ppm = 92.3685
+    constant_beta_shift_mv = 0.681289
+    vth_d_mv = 435.886
+    vth_d_tc_uv_per_c = -1137.03
+    n_d = 1.62467
+    vth_f_mv = 339.646
+    beta_f = 0.200192
+    n_f = 1.36155
+    sink_ratio = 0.940141
+    beta12 = 0.144926
+    r1_mohm = 3.90386
+    r1_tc1_ppm = -2320
+    model_vn_nv = 187.352
+    model_vn_r1_nv = 3.64525
+    model_vn_without_r1_nv = 187.316
+
+ss_cold_low_rc_active_1:
+
+    err_mv = 0.0378162
+    err_r1tc_mv = 0.0284156
+    fit_diode_mv = 0.985185
+    fit_follower_mv = 1.4421
+    fit_sink = 0.00938623
+    fit_beta12 = 0.00153486
+    model_drift_plain_ppm = 22.7023
+    model_drift_r1tc_ppm = 92.365
+    constant_beta_shift_mv = 0.681294
+    vth_d_mv = 435.886
+    vth_d_tc_uv_per_c = -1137.03
+    n_d = 1.62467
+    vth_f_mv = 339.646
+    beta_f = 0.200192
+    n_f = 1.36155
+    sink_ratio = 0.940141
+    beta12 = 0.144927
+    r1_mohm = 3.90392
+    r1_tc1_ppm = -2320
+    model_vn_nv = 187.352
+    model_vn_r1_nv = 3.64529
+    model_vn_without_r1_nv = 187.316
+
+tt_active_0:
+
+    err_mv = 0.0348733
+    err_r1tc_mv = 0.0552171
+    fit_diode_mv = 0.961666
+    fit_follower_mv = 1.42634
+    fit_sink = 0.00928739
+    fit_beta12 = 0.00140786
+    model_drift_plain_ppm = 54.2529
+    model_drift_r1tc_ppm = 65.958
+    constant_beta_shift_mv = 0.732355
+    vth_d_mv = 418.32
+    vth_d_tc_uv_per_c = -1141.02
+    n_d = 1.62228
+    vth_f_mv = 316.153
+    beta_f = 0.199999
+    n_f = 1.35768
+    sink_ratio = 0.942095
+    beta12 = 0.166176
+    r1_mohm = 4.59257
+    r1_tc1_ppm = -2470
+    model_vn_nv = 199.375
+    model_vn_r1_nv = 4.90215
+    model_vn_without_r1_nv = 199.314
+
+tt_active_1:
+
+    err_mv = 0.0331963
+    err_r1tc_mv = 0.0512945
+    fit_diode_mv = 0.961666
+    fit_follower_mv = 1.42634
+    fit_sink = 0.00928739
+    fit_beta12 = 0.00140787
+    model_drift_plain_ppm = 54.2562
+    model_drift_r1tc_ppm = 65.9547
+    constant_beta_shift_mv = 0.732359
+    vth_d_mv = 418.32
+    vth_d_tc_uv_per_c = -1141.02
+    n_d = 1.62228
+    vth_f_mv = 316.153
+    beta_f = 0.199999
+    n_f = 1.35768
+    sink_ratio = 0.942095
+    beta12 = 0.166177
+    r1_mohm = 4.59264
+    r1_tc1_ppm = -2470
+    model_vn_nv = 199.375
+    model_vn_r1_nv = 4.90219
+    model_vn_without_r1_nv = 199.315

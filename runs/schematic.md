@@ -1,4 +1,4 @@
-Written by make record-schematic from signoff sim signoff/wardref.toml function startup drift psrr noise idd mismatch loop --schematic -D wires=wired,
+Written by make record-schematic from signoff sim signoff/wardref.toml function startup drift psrr noise idd mismatch loop model --schematic -D wires=wired,
 2026-12-23. Schematic with the estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -21,8 +21,10 @@ Written by make record-schematic from signoff sim signoff/wardref.toml function 
 | VREF2 spot noise at 1 kHz, active range, .noise | at most 400 | 198.59 | nV/rtHz | ff_hot | 181.97 | 198.59 | met on the schematic |
 | Supply current, sleep range, 1.8 V and 27 C | at most 180 | 128.4 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 94.025 | 128.4 | met on the schematic |
 | Supply current, active range, 1.8 V and 27 C | at most 1800 | 1281.7 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 938.69 | 1281.7 | met on the schematic |
+| Model against transistors: largest error of either output over 0 to 70 C | at most 1 | 0.1039 | mV | ss_cold_low_rc active=0 | 0.044866 | 0.1039 | met on the schematic |
 | Slower output's settling to 1% after either MODE edge | at most 250 | 105.29 | us | ss_cold | 78.645 | 105.29 | met on the schematic |
 | Largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.03629 | mV | ss_cold | 0.011068 | 0.03629 | met on the schematic |
+| Model against transistors with R1's coefficient in both: largest error of either output over 0 to 70 C | at most 1 | 0.11051 | mV | ss_cold_low_rc active=0 | 0.071972 | 0.11051 | met on the schematic |
 
 Each value behind the rows:
 
@@ -145,6 +147,14 @@ Each value behind the rows:
 | idd_active | ss_cold temp=27 vdd=1.8 | 938.69 | nA |
 | idd_active | ff_hot temp=27 vdd=1.8 | 1215.89 | nA |
 | idd_active | ss_cold_low_rc temp=27 vdd=1.8 | 1281.66 | nA |
+| model | tt active=0 | 0.0728988 | mV |
+| model | tt active=1 | 0.0678895 | mV |
+| model | ss_cold active=0 | 0.0501315 | mV |
+| model | ss_cold active=1 | 0.0448657 | mV |
+| model | ff_hot active=0 | 0.0814962 | mV |
+| model | ff_hot active=1 | 0.0762864 | mV |
+| model | ss_cold_low_rc active=0 | 0.1039 | mV |
+| model | ss_cold_low_rc active=1 | 0.0962681 | mV |
 | mode_settle | tt | 96.5452 | us |
 | mode_settle | ss_cold | 105.29 | us |
 | mode_settle | ff_hot | 84.7921 | us |
@@ -153,3 +163,11 @@ Each value behind the rows:
 | range_step | ss_cold | 0.0362904 | mV |
 | range_step | ff_hot | 0.0110683 | mV |
 | range_step | ss_cold_low_rc | 0.0151901 | mV |
+| model_r1tc | tt active=0 | 0.100832 | mV |
+| model_r1tc | tt active=1 | 0.0941262 | mV |
+| model_r1tc | ss_cold active=0 | 0.0965487 | mV |
+| model_r1tc | ss_cold active=1 | 0.0890293 | mV |
+| model_r1tc | ff_hot active=0 | 0.077268 | mV |
+| model_r1tc | ff_hot active=1 | 0.0719718 | mV |
+| model_r1tc | ss_cold_low_rc active=0 | 0.110514 | mV |
+| model_r1tc | ss_cold_low_rc active=1 | 0.0994098 | mV |
