@@ -158,7 +158,9 @@ model.
 The model bench (wardref/model_bench.py) writes its block decks as kit device lines that include only the corner's
 header: D alone over current and temperature, F over current, temperature and source voltage, M11 with one sink
 unit held at VREF, and the core with a 1:1 mirror, each from 0 to 70 C. The configured netlist serves only the
-whole-circuit temperature sweep that the model is compared with. At tt the fitted parameters are:
+whole-circuit temperature sweep that the model is compared with. The curves are fitted from 4 to 60 nA a unit,
+and at the ends of that window, where the circuit does not operate, they leave up to 1.0 mV (D) and 1.4 mV (F)
+of residual (fit_diode_mv and fit_follower_mv in runs/corners.md). At tt the fitted parameters are:
 
 .. list-table::
    :header-rows: 1
