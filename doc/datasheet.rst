@@ -96,7 +96,7 @@ error. VREF2 follows VREF1 within a microvolt at every point, so only VREF1 is d
 .. image:: datasheet_idd_temperature.png
 
 The supply current rises with temperature, from 83 nA at ss_cold to 166 nA at ff_hot in the sleep range and ten
-times that in the active range (the drift bench, extracted).
+times that in the active range (drift bench, extracted, ``make record``).
 
 Start-up
 --------
@@ -104,7 +104,7 @@ Start-up
 .. image:: datasheet_startup.png
 
 C0 pulls PG and PC low as the supply rises, and MR releases them once NG conducts. Both outputs are within 1 % of
-their final value 75 us after the supply ramp at worst (ss_cold, startup bench, extracted).
+their final value 75 us after the supply ramp at worst (ss_cold, startup bench, extracted, runs/corners.md).
 
 Range change
 ------------
@@ -113,14 +113,15 @@ Range change
 
 Each range change connects or disconnects the nine extensions of every device by their drains, so the switched
 drain nodes share their charge with the outputs. VREF1 departs by up to 77 mV after the edge to the active range
-and 60 mV after the return to sleep, and VREF2, behind Cf, by up to 12 mV. Both outputs are back within 1 % at
-most 124 us after either edge (ss_cold, function bench, extracted), so the wake-up comparator must ignore VREF1
+and 60 mV after the return to sleep, and VREF2, behind Cf, by up to 12 mV (function bench, extracted,
+runs/corners.md). Both outputs are back within 1 % at most 124 us after either edge (ss_cold, the same run), so the wake-up comparator must ignore VREF1
 for 250 us after a range change (doc/mode_edge_excursion.rst).
 
-On the nominal circuit the outputs differ between the ranges by at most 0.014 mV. Mismatch gives each part its
+On the nominal circuit the outputs differ between the ranges by at most 0.014 mV (row range_step, extracted,
+runs/corners.md). Mismatch gives each part its
 own difference, because the sleep range runs on one unit of each device and the active range on ten. Over 300
 samples at tt the active range's output less the sleep range's has a sigma of 2.7 mV for VREF1 and 2.6 mV for
-VREF2, and 8.8 mV at most (runs/montecarlo_samples.csv).
+VREF2, and 8.8 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv).
 
 .. image:: datasheet_mismatch.png
 
@@ -133,12 +134,13 @@ Supply rejection and noise
 
 The noise bench runs .noise in the active range. The res_xhigh_po body makes no noise in ngspice, so the judged
 run adds each segment's thermal noise through a noiseless copy (wardref/noise.py), and the figure without it is
-printed beside it. R1 gives about 8 nV/rtHz of the 193 nV/rtHz at tt. The spot noise is flicker noise of the
+printed beside it. R1 gives about 8 nV/rtHz of the 193 nV/rtHz at tt (noise bench, extracted, the table
+above). The spot noise is flicker noise of the
 subthreshold devices for the most part, which the active range's tenfold area lowers.
 
 The model's spot noise follows from the fitted transconductances and from the drain-current noise of one unit of
-each kind, which the model bench measures at the model's own currents. It gives 199 nV/rtHz at tt against 193 from
-.noise, and R1's share as 4.9 nV/rtHz against 7.7, because that share depends on the small difference of D's and
+each kind, which the model bench measures at the model's own currents. The model gives 199 nV/rtHz at tt against
+193 from .noise on the extracted layout (model bench, runs/corners.md), and R1's share as 4.9 nV/rtHz against 7.7, because that share depends on the small difference of D's and
 F's slopes.
 
 The model
@@ -160,7 +162,8 @@ header: D alone over current and temperature, F over current, temperature and so
 unit held at VREF, and the core with a 1:1 mirror, each from 0 to 70 C. The configured netlist serves only the
 whole-circuit temperature sweep that the model is compared with. The curves are fitted from 4 to 60 nA a unit,
 and at the ends of that window, where the circuit does not operate, they leave up to 1.0 mV (D) and 1.4 mV (F)
-of residual (fit_diode_mv and fit_follower_mv in runs/corners.md). At tt the fitted parameters are:
+of residual (fit_diode_mv and fit_follower_mv in runs/corners.md). At tt the fitted parameters are (model bench,
+runs/corners.md):
 
 .. list-table::
    :header-rows: 1

@@ -18,13 +18,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from wardref.raw import RawError, read_raw  # noqa: E402
+from wardref.samples import printed  # noqa: E402
 
 SOURCES = {"extracted": Path("build/signoff/wardref/spec"), "schematic": Path("build/signoff/schematic/spec")}
 MAKERS = {"extracted": "make record", "schematic": "make record-schematic"}
 SAMPLES = Path("runs/montecarlo_samples.csv")
 OUT = Path("doc/datasheet_table.rst")
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_active_(?P<active>\d))?(?:_temp_\S+)?$")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
 LOGS = ("run.log", "post.log", "command.log")
 RANGES = {"sleep": "0", "active": "1"}
 
@@ -83,12 +83,8 @@ def figures(folder):
     """{name: value} of every figure that a run folder's logs print."""
     found = {}
     for log in LOGS:
-        path = folder / log
-        if path.is_file():
-            for line in path.read_text(errors="replace").split("\n"):
-                match = FIGURE.match(line)
-                if match:
-                    found[match[1].lower()] = float(match[2])
+        if (folder / log).is_file():
+            found.update(printed(folder / log))
     return found
 
 

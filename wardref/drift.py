@@ -18,11 +18,17 @@ def run(folder, name, deck, header, netlist, active):
     return read_raw(raw, ["temperature", *OUTPUTS])
 
 
-def measure(deck, folder, header, netlist, active):
+def sweeps(folder, name, deck, header, netlist, active):
+    """{"plain": data, "r1tc": data}: the deck on the netlist as ngspice simulates R1, and on a copy with R1's
+    coefficient put back."""
     copy = folder / "cells_r1tc.spice"
     copy.write_text(with_r1_coefficient(netlist.read_text()))
-    runs = {"plain": run(folder, "drift_plain", deck, header, netlist, active),
-            "r1tc": run(folder, "drift_r1tc", deck, header, copy, active)}
+    return {"plain": run(folder, f"{name}_plain", deck, header, netlist, active),
+            "r1tc": run(folder, f"{name}_r1tc", deck, header, copy, active)}
+
+
+def measure(deck, folder, header, netlist, active):
+    runs = sweeps(folder, "drift", deck, header, netlist, active)
     figures = {}
     for output in OUTPUTS:
         drifts = {name: box_drift_ppm(data["temperature"], data[output]) for name, data in runs.items()}

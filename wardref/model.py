@@ -140,8 +140,7 @@ class Core:
         if not r1tc:
             return self.r1 * np.ones_like(np.asarray(temp, float))
         dt = np.asarray(temp, float) - R1_NOMINAL_TEMP
-        body = self.r1 * self.r1_body_share
-        return self.r1 - body + body * (1 + self.tc1 * dt + self.tc2 * dt**2)
+        return self.r1 + self.r1 * self.r1_body_share * (self.tc1 * dt + self.tc2 * dt**2)
 
     def body_effect(self, temp):
         return np.polyval(self.beta12[::-1], np.asarray(temp, float) - REFERENCE_TEMP)

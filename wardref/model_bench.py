@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .drift import run as whole_circuit
+from .drift import sweeps as whole_circuit
 from .measure import box_drift_ppm
-from .netlist import body_resistance, command_main, simulate, with_r1_coefficient
+from .netlist import body_resistance, command_main, simulate
 from .post import OUTPUTS
 from .raw import RawError, read_raw
 
@@ -74,8 +74,18 @@ def read_runs(folder, name, names):
     return {temp: read_block(Path(folder) / f"{name}_{temp}.raw", names) for temp in TEMPS}
 
 
-def in_window(current):
-    return (current >= FIT_CURRENT[0]) & (current <= FIT_CURRENT[1])
+def stacked(runs, names, window=None):
+    """{name: one array over every temperature, and temp}, keeping the points whose window current lies in
+    FIT_CURRENT where a window trace is named."""
+    columns = {name: [] for name in (*names, "temp")}
+    for temp, data in runs.items():
+        keep = np.ones(data[names[0]].size, bool)
+        if window:
+            keep = (data[window] >= FIT_CURRENT[0]) & (data[window] <= FIT_CURRENT[1])
+        for name in names:
+            columns[name].append(data[name][keep])
+        columns["temp"].append(np.full(int(keep.sum()), float(temp)))
+    return {name: np.concatenate(values) for name, values in columns.items()}
 
 
 def diode_block(folder, header, sizes):
@@ -84,14 +94,8 @@ def diode_block(folder, header, sizes):
                 [mosfet("d", "d", "d", "0", "0", "nfet_01v8", sizes.diode), "vd d 0 0.4"],
                 each_temperature("dc vd 0.25 0.6 0.002", "diode", vectors))
     run_block(folder, "block_diode", text, written("diode"))
-    runs = read_runs(folder, "diode", list(vectors))
-    current, vgs, temp = [], [], []
-    for t, data in runs.items():
-        keep = in_window(data["id"])
-        current += list(data["id"][keep])
-        vgs += list(data["vgs"][keep])
-        temp += [t] * int(keep.sum())
-    return model.fit_diode(current, vgs, temp, model.Sizes.ratio(sizes.diode))
+    data = stacked(read_runs(folder, "diode", list(vectors)), ["id", "vgs"], window="id")
+    return model.fit_diode(data["id"], data["vgs"], data["temp"], model.Sizes.ratio(sizes.diode))
 
 
 def follower_block(folder, header, sizes):
@@ -102,16 +106,8 @@ def follower_block(folder, header, sizes):
                  "vdrain drain 0 {vdd}", "vgs g s 0.3", "vsb s 0 0.12"],
                 each_temperature(f"dc vgs 0.15 0.5 0.002 vsb {low} {high + step / 2} {step}", "follower", vectors))
     run_block(folder, "block_follower", text, written("follower"))
-    runs = read_runs(folder, "follower", list(vectors))
-    columns = {"current": [], "vgs": [], "temp": [], "vsb": []}
-    for t, data in runs.items():
-        keep = in_window(data["id"])
-        columns["current"] += list(data["id"][keep])
-        columns["vgs"] += list(data["vgs"][keep])
-        columns["vsb"] += list(data["vsb"][keep])
-        columns["temp"] += [t] * int(keep.sum())
-    return model.fit_follower(columns["current"], columns["vgs"], columns["temp"], columns["vsb"],
-                              model.Sizes.ratio(sizes.follower))
+    data = stacked(read_runs(folder, "follower", list(vectors)), ["id", "vgs", "vsb"], window="id")
+    return model.fit_follower(data["id"], data["vgs"], data["temp"], data["vsb"], model.Sizes.ratio(sizes.follower))
 
 
 def sink_block(folder, header, sizes):
@@ -126,14 +122,8 @@ def sink_block(folder, header, sizes):
                 each_temperature(f"dc vsink {low} {high + step / 2} {step} iin {first} {last + increment / 2} "
                                  f"{increment}", "sink", vectors))
     run_block(folder, "block_sink", text, written("sink"))
-    runs = read_runs(folder, "sink", list(vectors))
-    columns = {"current": [], "ratio": [], "temp": [], "vds": []}
-    for t, data in runs.items():
-        columns["current"] += list(data["iin"])
-        columns["ratio"] += list(data["isink"] / data["iin"])
-        columns["vds"] += list(data["vds"])
-        columns["temp"] += [t] * data["iin"].size
-    return model.fit_sink(columns["current"], columns["ratio"], columns["temp"], columns["vds"])
+    data = stacked(read_runs(folder, "sink", list(vectors)), ["iin", "isink", "vds"])
+    return model.fit_sink(data["iin"], data["isink"] / data["iin"], data["temp"], data["vds"])
 
 
 def core_block(folder, header, sizes, diode, active):
@@ -230,10 +220,7 @@ def measure(deck_path, folder, header, netlist, active):
     fitted, figures = fit(folder, header, active)
     in_active = active == "1"
 
-    copy = folder / "cells_r1tc.spice"
-    copy.write_text(with_r1_coefficient(netlist.read_text()))
-    circuit = {"plain": whole_circuit(folder, "circuit_plain", deck_path, header, netlist, active),
-               "r1tc": whole_circuit(folder, "circuit_r1tc", deck_path, header, copy, active)}
+    circuit = whole_circuit(folder, "circuit", deck_path, header, netlist, active)
     temps = {name: data["temperature"] for name, data in circuit.items()}
     predicted = {"plain": fitted.curve(temps["plain"], in_active, r1tc=False),
                  "r1tc": fitted.curve(temps["r1tc"], in_active, r1tc=True)}

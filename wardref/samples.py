@@ -13,11 +13,14 @@ FIGURES = ["vref1", "vref2", "range_diff_vref1_mv", "range_diff_vref2_mv"]
 FOLDER = re.compile(r"^(\w+?)_active_(\d)_sample_(\d+)$")
 
 
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)")
+
+
 def printed(log):
-    """{name: value} of every 'name = number' line that the run printed."""
+    """{name: value} of every 'name = number' line that a run printed; a measure's line gives its first number."""
     found = {}
     for line in Path(log).read_text(errors="replace").split("\n"):
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+\d.eE]+)\s*$", line)
+        match = FIGURE.match(line)
         if match:
             found[match[1].lower()] = float(match[2])
     return found
