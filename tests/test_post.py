@@ -43,3 +43,38 @@ def test_function_settling_and_range_step(tmp_path, capsys):
     assert float(figures["settle_up_vref1_us"]) == pytest.approx(expected_up, abs=2.5)
     assert float(figures["settle_mode_us"]) >= float(figures["settle_up_vref1_us"])
     assert float(figures["range_step_mv"]) == pytest.approx(0.5, rel=1e-3)
+
+
+# kickback
+
+def kickback_raw(folder, kick1, kick2, level=0.13):
+    time = np.arange(1.4e-3, 1.6e-3 + 1e-12, 20e-9)
+    square = np.where((time * 1e5) % 1 < 0.5, 0.5, -0.5)
+    tail = 50e-6 * (time - 1.4e-3) / 0.2e-3
+    rows = [(t, level + kick1 * s, level + kick2 * s + d) for t, s, d in zip(time, square, tail)]
+    return binary_raw(folder / "kickback.raw", ["time", "v(vref1)", "v(vref2)"], rows)
+
+
+def test_peak_to_peak_leaves_out_a_settling_ramp():
+    time = np.linspace(0, 1e-3, 100001)
+    voltage = 0.13 + 1e-3 * time / 1e-3 + 1e-4 * np.sin(2 * np.pi * 1e5 * time)
+    assert post.peak_to_peak(time, voltage, 0, 1e-3, 1e-5) == pytest.approx(2e-4, rel=0.06)
+
+
+def test_kickback_is_vref2_over_vref1(tmp_path, capsys):
+    kickback_raw(tmp_path, 0.3, 0.3e-3)
+    post.kickback(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["kick_vref1_mv"]) == pytest.approx(300, rel=0.01)
+    assert float(printed["kickback_db"]) == pytest.approx(-60, abs=0.1)
+
+
+def test_kickback_of_dead_outputs_gives_no_figure(tmp_path, capsys):
+    kickback_raw(tmp_path, 0.3, 0.3e-3, level=0.002)
+    post.kickback(tmp_path)
+    assert "kickback_db" not in capsys.readouterr().out
+
+
+def test_kickback_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(Exception):
+        post.kickback(tmp_path)

@@ -235,8 +235,16 @@ def measure(deck_path, folder, header, netlist, active):
                              *(circuit["r1tc"][output][index] for output in OUTPUTS), predicted["r1tc"][index]])
 
     figures = {"err_mv": errors["plain"], "err_r1tc_mv": errors["r1tc"], **figures}
-    for name in ("plain", "r1tc"):
-        figures[f"model_drift_{name}_ppm"] = box_drift_ppm(temps[name], predicted[name])
+    # the model's box drift against the transistors', each output, with and without R1's coefficient
+    shapes = []
+    for name, suffix in (("plain", ""), ("r1tc", "_r1tc")):
+        modelled = box_drift_ppm(temps[name], predicted[name])
+        figures[f"model_drift_{name}_ppm"] = modelled
+        for output in OUTPUTS:
+            shape = abs(modelled - box_drift_ppm(temps[name], circuit[name][output]))
+            figures[f"shape_{output}{suffix}_ppm"] = shape
+            shapes.append(shape)
+    figures["shape_ppm"] = max(shapes)
     figures["constant_beta_shift_mv"] = max(fitted.vref_constant_beta(temp, in_active) - fitted.vref(temp, in_active)
                                             for temp in temps["plain"]) * 1e3
     figures.update(parameters(fitted))

@@ -86,7 +86,39 @@ def noise(folder):
         _say(f"vn_{name}_nv", spot_noise(wave["frequency"], wave["onoise_spectrum"], 1e3) * 1e9)
 
 
-BENCHES = {"function": function, "startup": startup, "psrr": psrr, "noise": noise}
+def peak_to_peak(time, voltage, start, stop, period):
+    """Mean of the peak to peak within each whole period between start and stop, so that a slow settling tail is
+    not taken for the kick."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    count = int(round((stop - start) / period))
+    spans = []
+    for index in range(count):
+        inside = (time >= start + index * period) & (time <= start + (index + 1) * period)
+        if inside.sum() < 10:
+            raise ValueError("too few points in a period of the window")
+        spans.append(voltage[inside].max() - voltage[inside].min())
+    if not spans:
+        raise ValueError("no whole period in the window")
+    return float(np.mean(spans))
+
+
+def kickback(folder, start=1.5e-3, stop=1.6e-3, period=10e-6):
+    """VREF2's peak to peak over VREF1's in dB, over the last ten periods of the comparator's clock."""
+    wave = read_raw(folder / "kickback.raw", ["time", *(f"v({name})" for name in OUTPUTS)])
+    window = (wave["time"] >= start) & (wave["time"] <= stop)
+    levels = [float(np.mean(wave[f"v({name})"][window])) for name in OUTPUTS]
+    if not all(LIVE[0] < level < LIVE[1] for level in levels):
+        print("outputs dead under the kick, no isolation figure")
+        return
+    kick = {name: peak_to_peak(wave["time"], wave[f"v({name})"], start, stop, period) for name in OUTPUTS}
+    if min(kick.values()) <= 0:
+        raise ValueError("an output did not move under the kick")
+    _say("kick_vref1_mv", kick["vref1"] * 1e3)
+    _say("kick_vref2_uv", kick["vref2"] * 1e6)
+    _say("kickback_db", 20 * np.log10(kick["vref2"] / kick["vref1"]))
+
+
+BENCHES = {"function": function, "startup": startup, "psrr": psrr, "noise": noise, "kickback": kickback}
 
 
 def main(argv=None):

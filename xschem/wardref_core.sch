@@ -16,11 +16,11 @@ T {drain switches, off in the sleep range
 nfet 1/0.15, pfet 3/0.25 for low leakage} 540 -1260 0 0 0.25 0.25 {}
 T {mirror unit 2/4
 diode side, feeds m12} -20 -1050 0 0 0.25 0.25 {}
-T {lv cascode 40/1, sized for the
-active current, not switched} 880 -1050 0 0 0.25 0.25 {}
+T {lv cascode 40/1 as four 10/1 fingers,
+sized for the active current, not switched} 880 -1050 0 0 0.25 0.25 {}
 T {mirror unit 2/4
 cascode drain on ng, feeds m11} -20 -830 0 0 0.25 0.25 {}
-T {lv cascode 40/1, as on the a side} 880 -830 0 0 0.25 0.25 {}
+T {lv cascode 4 x 10/1, as on the a side} 880 -830 0 0 0.25 0.25 {}
 T {pc diode 1/16, 8x the mirror density
 keeps about 4 vt of vsd on the mirror} -20 -610 0 0 0.25 0.25 {}
 T {nfet, pc sits about 1 v below vdd} 580 -610 0 0 0.25 0.25 {}
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 620 -1130 0 1 {name=l9 lab=PAX}
 C {devices/lab_pin.sym} 580 -1100 0 0 {name=l10 lab=ACTB}
 C {devices/lab_pin.sym} 620 -1070 0 1 {name=l11 lab=PA}
 C {devices/lab_pin.sym} 620 -1100 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -1100 0 0 {name=MCA
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1100 0 0 {name=MCA_F[3:0]
+W=10
 L=1
 nf=1
 mult=1
@@ -178,8 +178,8 @@ C {devices/lab_pin.sym} 620 -910 0 1 {name=l25 lab=PBX}
 C {devices/lab_pin.sym} 580 -880 0 0 {name=l26 lab=ACTB}
 C {devices/lab_pin.sym} 620 -850 0 1 {name=l27 lab=PB}
 C {devices/lab_pin.sym} 620 -880 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -880 0 0 {name=MCB
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 900 -880 0 0 {name=MCB_F[3:0]
+W=10
 L=1
 nf=1
 mult=1

@@ -8,8 +8,8 @@ T {mirror unit copy, feeds the diode} -60 -450 0 0 0.2 0.2 {}
 T {nine mirror extensions} 240 -450 0 0 0.2 0.2 {}
 T {drain switch, l = 0.25 because minimum l
 leaks nanoamps at ff 70 c} 540 -450 0 0 0.2 0.2 {}
-T {cascode sized for the active current
-not switched} 840 -450 0 0 0.2 0.2 {}
+T {cascode 4 x 10/1, sized for the
+active current, not switched} 840 -450 0 0 0.2 0.2 {}
 T {svt diode unit, w/l = 0.5} -60 -200 0 0 0.2 0.2 {}
 T {nine diode extensions} 240 -200 0 0 0.2 0.2 {}
 T {drain switch, minimum length} 540 -200 0 0 0.2 0.2 {}
@@ -83,8 +83,8 @@ C {devices/lab_pin.sym} 620 -530 0 1 {name=l9 lab=DAX}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l10 lab=ACTB}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l11 lab=DA}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=MCD
-W=40
+C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=MCD_F[3:0]
+W=10
 L=1
 nf=1
 mult=1
