@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all netlists layout test check signoff function bench sweep-temp montecarlo record record-schematic crossings \
+.PHONY: all netlists layout test antenna matching check signoff function bench sweep-temp montecarlo record record-schematic crossings \
 	design-failures model-fault release datasheet clean
 
 all: netlists layout
@@ -40,14 +40,28 @@ $(LAYOUT): $(wildcard layout/*.tcl)
 	@grep '^wardref .* um$$' build/layout/magic.log
 	@test -s $@
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
+
+# signoff runs no antenna rules, so Magic's check with the kit's rules stands in; a violation or a log without the
+# check's last line fails
+antenna: layout
+	@timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) layout/antenna.tcl < /dev/null > build/layout/antenna.log 2>&1 || true
+	@grep -q '^antennacheck finished' build/layout/antenna.log || { tail -20 build/layout/antenna.log; echo "antenna check did not finish"; exit 1; }
+	@grep -q '^antenna check of wardref finished' build/layout/antenna.log || { echo "antenna check did not finish"; exit 1; }
+	@if grep -q 'Antenna violation' build/layout/antenna.log; then grep -A3 'Antenna violation' build/layout/antenna.log; \
+		echo "antenna violations: $$(grep -c 'Antenna violation' build/layout/antenna.log)"; exit 1; fi
+	@echo "antenna: no violation"
+
+# matching and device list of the drawn reference, from Magic's extraction
+matching: netlists layout
+	python3 -m wardref.matching $(LAYOUT) wardref --all --schematic build/spice/wardref.bare.spice
 
 signoff: netlists layout
 	signoff run $(CONFIG)
 
 # the test command: pytest, then every configuration whole, then what is still open
-check: test layout
+check: test antenna
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending

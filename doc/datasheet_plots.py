@@ -27,6 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wardref.raw import RawError, read_raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc")
+CORNER_VDD = {"tt": "1.8", "ss_cold": "1.5", "ff_hot": "1.95", "ss_cold_low_rc": "1.5"}
 OTHERS = CORNERS[1:]
 RANGES = {0: "sleep", 1: "active"}
 RANGE_NAMES = {0: "sleep range (MODE low)", 1: "active range (MODE high)"}
@@ -125,13 +126,20 @@ def corner_legend(axis, extra=(), **options):
     axis.legend(handles=handles + list(extra), **options)
 
 
+def run_folder(root, bench, name):
+    """A corner's run at the corner's own supply, where the rows ran over the supply range."""
+    corner = name.split("_active_")[0]
+    at_supply = root / bench / f"{name}_vdd_{CORNER_VDD[corner]}"
+    return at_supply if at_supply.is_dir() else root / bench / name
+
+
 # output and supply current against temperature
 
 def drift_runs(root):
     runs, inputs = {}, Inputs()
     for corner in CORNERS:
         for active in RANGES:
-            folder = root / "drift" / f"{corner}_active_{active}"
+            folder = run_folder(root, "drift", f"{corner}_active_{active}")
             inputs.read.append(folder)
             for kind in ("plain", "r1tc"):
                 runs[corner, active, kind] = inputs.take(raw, folder / f"drift_{kind}_drift.raw",
@@ -177,17 +185,17 @@ def vref_temperature(root, samples):
 def idd_temperature(root, samples):
     runs, read = drift_runs(root)
 
-    figure, axes = figure_with(2, "Supply current against temperature, R1 as ngspice simulates it")
+    figure, axes = figure_with(2, "Supply current against temperature, with R1's coefficient")
     for axis, active in zip(axes, RANGES):
         for corner in CORNERS:
-            data = runs[corner, active, "plain"]
+            data = runs[corner, active, "r1tc"]
             axis.plot(data["temperature"], data["idd_na"], color=COLOURS[corner], **WIDE)
         axis.set_title(RANGE_NAMES[active])
         axis.set_xlabel("temperature (°C)")
         axis.set_ylabel("supply current (nA)")
         axis.set_ylim(bottom=0)
     corner_legend(axes[0], loc="lower right")
-    finish(figure, f"{RUN}, {shown(root / 'drift')}, plain run")
+    finish(figure, f"{RUN}, {shown(root / 'drift')}, run with R1's coefficient")
     return figure, read, []
 
 
@@ -197,7 +205,7 @@ def psrr(root, samples):
     runs, inputs = {}, Inputs()
     for corner in CORNERS:
         for active in RANGES:
-            folder = root / "psrr" / f"{corner}_active_{active}"
+            folder = run_folder(root, "psrr", f"{corner}_active_{active}")
             inputs.read.append(folder)
             runs[corner, active] = inputs.take(raw, folder / "psrr.raw",
                                                ["frequency", "v(vdd_src)", "v(vref1)", "v(vref2)"])
@@ -235,7 +243,7 @@ def legend_with_others(axis, location):
 def noise(root, samples):
     runs, inputs = {}, Inputs()
     for corner in CORNERS:
-        folder = root / "noise" / corner
+        folder = run_folder(root, "noise", corner)
         inputs.read.append(folder)
         for name in ("with_r1_noise_vref1", "with_r1_noise_vref2", "without_r1_noise_vref1"):
             runs[corner, name] = inputs.take(raw, folder / f"noise_{name}.raw", ["frequency", "onoise_spectrum"])
@@ -267,7 +275,7 @@ def noise(root, samples):
 def startup(root, samples):
     runs, inputs = {}, Inputs()
     for corner in CORNERS:
-        folder = root / "startup" / corner
+        folder = run_folder(root, "startup", corner)
         inputs.read.append(folder)
         runs[corner] = inputs.take(raw, folder / "startup.raw", ["time", "v(vref1)", "v(vref2)"])
     inputs.check()
@@ -313,7 +321,7 @@ def function_run(path):
 def mode_edges(root, samples):
     runs, inputs = {}, Inputs()
     for corner in CORNERS:
-        folder = root / "function" / corner
+        folder = run_folder(root, "function", corner)
         inputs.read.append(folder)
         runs[corner] = inputs.take(function_run, folder / "function.raw")
     inputs.check()
@@ -422,7 +430,7 @@ def model_curves(path):
 def model(root, samples):
     curves, inputs = {}, Inputs()
     for corner in CORNERS:
-        folder = root / "model" / f"{corner}_active_0"
+        folder = run_folder(root, "model", f"{corner}_active_0")
         inputs.read.append(folder)
         curves[corner] = inputs.take(model_curves, folder / "model_curves.csv")
     inputs.check()

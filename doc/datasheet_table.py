@@ -24,7 +24,8 @@ SOURCES = {"extracted": Path("build/signoff/wardref/spec"), "schematic": Path("b
 MAKERS = {"extracted": "make record", "schematic": "make record-schematic"}
 SAMPLES = Path("runs/montecarlo_samples.csv")
 OUT = Path("doc/datasheet_table.rst")
-FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_active_(?P<active>\d))?(?:_temp_\S+)?$")
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_active_(?P<active>\d))?(?:_vdd_(?P<vdd>[\d.]+))?(?:_temp_\S+)?$")
+TYPICAL = ("tt", "tt at 1.8 V")
 LOGS = ("run.log", "post.log", "command.log")
 RANGES = {"sleep": "0", "active": "1"}
 
@@ -89,7 +90,7 @@ def figures(folder):
 
 
 def runs(root, bench, wanted):
-    """{corner: figures} of the bench's runs in one range ('0', '1', or None for every folder)."""
+    """{corner and supply: figures} of the bench's runs in one range ('0', '1', or None for every folder)."""
     folder = root / bench
     if not folder.is_dir():
         raise Missing(f"{folder}: no such run folder")
@@ -100,7 +101,8 @@ def runs(root, bench, wanted):
             continue
         if wanted is not None and match["active"] not in (None, wanted):
             continue
-        found[match["corner"]] = figures(run)
+        key = match["corner"] if match["vdd"] is None else f"{match['corner']} at {match['vdd']} V"
+        found[key] = figures(run)
     if not found:
         raise Missing(f"{folder}: no corner's run")
     return found
@@ -114,24 +116,26 @@ def spread(root, bench, figure, scale, band):
             values[corner] = (figure(printed) if callable(figure) else printed[figure]) * scale
         except KeyError as error:
             raise Missing(f"{root / bench}/{corner}: no figure {error.args[0]}") from error
-    if "tt" not in values:
+    typical = next((values[key] for key in TYPICAL if key in values), None)
+    if typical is None:
         raise Missing(f"{root / bench}: no run at tt")
-    return min(values.values()), values["tt"], max(values.values()), len(values)
+    return min(values.values()), typical, max(values.values()), len(values)
 
 
 def supply_over_temperature(root):
-    """(min, tt's range, max) of the supply current over 0 to 70 C in each range, from the drift bench's raws."""
+    """(min, tt's range, max) of the supply current over 0 to 70 C in each range, from the drift bench's raws with
+    R1's coefficient put back, as silicon would give it."""
     result = {}
     for band, active in RANGES.items():
         low, high, typical = [], [], None
-        for run in sorted((root / "drift").glob(f"*_active_{active}")):
+        for run in sorted((root / "drift").glob(f"*_active_{active}*")):
             try:
-                wave = read_raw(run / "drift_plain_drift.raw", ["idd_na"])["idd_na"]
+                wave = read_raw(run / "drift_r1tc_drift.raw", ["idd_na"])["idd_na"]
             except RawError as error:
                 raise Missing(str(error)) from error
             low.append(wave.min())
             high.append(wave.max())
-            if run.name.startswith("tt_active"):
+            if run.name in (f"tt_active_{active}", f"tt_active_{active}_vdd_1.8"):
                 typical = (wave.min(), wave.max())
         if not low or typical is None:
             raise Missing(f"{root / 'drift'}: no drift raw in the {band} range")
@@ -201,7 +205,7 @@ def table():
             for supply in (extracted, schematic):
                 low, typical, high = supply[band]
                 columns += [f"{low:.0f}", f"{typical[0]:.0f} to {typical[1]:.0f}", f"{high:.0f}"]
-            lines += ["   * - Supply current, 0 to 70 C, at each corner's supply", f"     - {band}", *(f"     - {value}" for value in columns),
+            lines += ["   * - Supply current, 0 to 70 C, 1.5 to 1.95 V, with R1's coefficient", f"     - {band}", *(f"     - {value}" for value in columns),
                       "     - nA", "     - drift"]
 
     try:

@@ -1,7 +1,11 @@
 # drawing helpers shared by every group script, all in microns on the 5 nm grid
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+# Magic has snap and tag commands of its own, which the kit's generators call, so both procs pass Magic's forms on
+proc snap {args} {
+    if {[llength $args] == 1 && [string is double -strict [lindex $args 0]]} {
+        return [expr {round([lindex $args 0] * 200.0) / 200.0}]
+    }
+    return [uplevel 1 [list ::magic::snap {*}$args]]
 }
 
 proc um {value} {
@@ -15,8 +19,8 @@ proc rect {layer x0 y0 x1 y1} {
 
 # a square cut with its landing metal on both sides
 proc via {level x y} {
-    lassign [dict get {1 {via1 0.13 metal1 0.16 metal2 0.16} 2 {via2 0.1 metal2 0.2 metal3 0.2}
-        3 {via3 0.1 metal3 0.2 metal4 0.2}} $level] cut half below below_half above above_half
+    lassign [dict get {1 {via1 0.13 metal1 0.16 metal2 0.16} 2 {via2 0.14 metal2 0.2 metal3 0.2}
+        3 {via3 0.16 metal3 0.2 metal4 0.2}} $level] cut half below below_half above above_half
     rect $below [expr {$x - $below_half}] [expr {$y - $below_half}] [expr {$x + $below_half}] [expr {$y + $below_half}]
     rect $above [expr {$x - $above_half}] [expr {$y - $above_half}] [expr {$x + $above_half}] [expr {$y + $above_half}]
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -30,10 +34,14 @@ proc mcon {x y} {
 }
 
 # a net's label on a shape already drawn; ports are made only in the top cell
-proc tag {net layer x0 y0 x1 y1 {port 0}} {
+proc tag {args} {
+    if {[llength $args] < 6} {
+        return [uplevel 1 [list ::magic::tag {*}$args]]
+    }
+    lassign $args net layer x0 y0 x1 y1 port
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $net c $layer
-    if {$port} {
+    if {$port eq "1"} {
         port make
     }
 }

@@ -1,244 +1,227 @@
-# run from the project's root by make layout, which writes build/layout/wardref.gds and the .mag files beside it
+# run from the project's root by make layout, which writes build/layout/wardref.gds, the .mag files and the LEF
 
 random seed 1
 set here [file dirname [info script]]
-foreach group {pmos nmos dfr} {
-    source [file join $here $group.tcl]
-}
-
-# start-up and range switch: name type w l drain gate source body
-set small_devices {
-    MK1 nfet_01v8 1 1 PG K VSS VSS
-    MK2 nfet_01v8 1 1 PC K VSS VSS
-    MR nfet_01v8 4 1 K NG VSS VSS
-    MP1 pfet_01v8 1 0.15 ACTB MODE VDD VDD
-    MN1 nfet_01v8 0.5 0.15 ACTB MODE VSS VSS
-    MP2 pfet_01v8 1 0.15 ACT ACTB VDD VDD
-    MN2 nfet_01v8 0.5 0.15 ACT ACTB VSS VSS
-    MSH nfet_01v8 2 0.15 RS ACT RT VSS
-}
-
-# capacitors: name w l top bottom column row
-set capacitors {
-    XC0 20 20 VDD K 0 0
-    XCF1 30 30 VREF2 VSS 1 0
-    XCF2 30 30 VREF2 VSS 2 0
-    XCF3 30 30 VREF2 VSS 3 0
-    XCF4 30 30 VREF2 VSS 1 1
-    XCF5 30 30 VREF2 VSS 2 1
-    XCF6 30 30 VREF2 VSS 3 1
-}
-
-# channel tracks from the bottom up: net width. VREF1 lies between the supplies and the nets that switch with
-# MODE lie farthest from the outputs and the diode nodes, because a track beside VREF1 couples straight into it.
-set tracks {
-    VSS 2 VREF1 0.5 VDD 2 VREF2 0.5 PG 0.5 PC 0.5 NG 0.5 DN1 0.5 DN2 0.5 RS 0.5 RT 0.5 K 0.5
-    PCX 0.5 FX1 0.5 FX2 0.5 ACT 0.5 ACTB 0.5 MODE 0.5
-}
-
-set ports {VDD VSS MODE VREF1 VREF2}
-
-set gap 3.0
-set stubs {}
-
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc stub {net x y {width 0.26}} {
-    lappend ::stubs [list $net $x $y $width]
-}
-
-# the instance's bounding box in microns
-proc bounds {name} {
-    select cell $name
-    set values [box values]
-    select clear
-    return [lmap value $values {expr {$value * 0.005}}]
-}
-
-# one mos from the kit's generator, its terminals brought up as metal2 stubs: source and drain from their
-# contact columns (pushed apart above the device where the gate is short), gate by its top contact drawn out to
-# the right, body by the guard ring's bottom side drawn out to the left
-proc small_mos {name type w l drain gate source body x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 viagb 100
-    lassign [bounds $name] x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    if {[string match p* $type]} {
-        set gate_low [expr {$w / 2.0 + 0.205}]
-        set ring_low [expr {-$w / 2.0 - 0.945}]
-    } else {
-        set gate_low [expr {$w / 2.0 + 0.16}]
-        set ring_low [expr {-$w / 2.0 - 0.9}]
+foreach {part calls} {draw {} pmos {wardref_draw_pmos} pairs {{wardref_draw_pair 1} {wardref_draw_pair 2}}
+        nmos {wardref_draw_nmos wardref_draw_r1} control {wardref_draw_control}} {
+    source [file join $here $part.tcl]
+    foreach call $calls {
+        {*}$call
     }
-    set column [expr {$l / 2.0 + 0.145}]
-    set side [expr {$l / 2.0 + 1.19}]
-    set jog [expr {max(0.0, 0.5 - $l / 2.0)}]
-    set top [expr {$cy + $w / 2.0}]
-
-    foreach net [list $source $drain] sign {-1 1} {
-        set xc [expr {$cx + $sign * $column}]
-        set xs [expr {$xc + $sign * $jog}]
-        rect via1 [expr {$xc - 0.13}] [expr {$top - 0.36}] [expr {$xc + 0.13}] [expr {$top - 0.04}]
-        set y_jog [expr {$cy + $w / 2.0 + 0.9}]
-        rect metal2 [expr {$xc - 0.13}] [expr {$top - 0.36}] [expr {$xc + 0.13}] [expr {$y_jog + 0.26}]
-        rect metal2 [expr {min($xc, $xs) - 0.13}] $y_jog [expr {max($xc, $xs) + 0.13}] [expr {$y_jog + 0.26}]
-        stub $net $xs $y_jog
-    }
-
-    set xg [expr {$cx + $side}]
-    rect metal1 [expr {$cx}] [expr {$cy + $gate_low}] [expr {$xg + 0.16}] [expr {$cy + $gate_low + 0.23}]
-
-    # the unused bottom gate contact of a short gate is under metal1's minimum area
-    rect metal1 [expr {$cx - 0.2}] [expr {$cy - $gate_low - 0.23}] [expr {$cx + 0.2}] [expr {$cy - $gate_low}]
-    rect via1 [expr {$xg - 0.13}] [expr {$cy + $gate_low - 0.045}] [expr {$xg + 0.13}] [expr {$cy + $gate_low + 0.275}]
-    stub $gate $xg [expr {$cy + $gate_low - 0.045}]
-
-    set xb [expr {$cx - $side}]
-    rect metal1 [expr {$xb - 0.16}] [expr {$cy + $ring_low}] [expr {$cx}] [expr {$cy + $ring_low + 0.23}]
-    rect via1 [expr {$xb - 0.13}] [expr {$cy + $ring_low - 0.045}] [expr {$xb + 0.13}] [expr {$cy + $ring_low + 0.275}]
-    stub $body $xb [expr {$cy + $ring_low - 0.045}]
-    return [expr {$x1 + 0.16}]
 }
 
-# one MIM capacitor: the bottom plate by a metal3 tab above it, the top plate by a metal4 tab down to a metal3
-# island beside it, each to a metal2 stub that runs up under whatever lies above
-proc mim {name w l top bottom x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-    lassign [bounds $name] x0 y0 x1 y1
-    set cx [expr {($x0 + $x1) / 2.0}]
-    set cy [expr {($y0 + $y1) / 2.0}]
-    set edge [expr {$cy + $l / 2.0 + 0.2}]
-
-    set xb [expr {$cx - $w / 2.0 + 2.0}]
-    rect metal3 [expr {$xb - 0.5}] [expr {$edge - 0.1}] [expr {$xb + 0.5}] [expr {$edge + 1.0}]
-    rect via2 [expr {$xb - 0.2}] [expr {$edge + 0.4}] [expr {$xb + 0.2}] [expr {$edge + 0.8}]
-    stub $bottom $xb [expr {$edge + 0.4}]
-
-    # the island keeps the 1.34 um that metal3 must keep from the capacitor
-    set xt [expr {$cx + $w / 2.0 - 3.0}]
-    rect metal4 [expr {$xt - 0.75}] [expr {$edge - 0.6}] [expr {$xt + 0.75}] [expr {$edge + 2.4}]
-    rect via3 [expr {$xt - 0.2}] [expr {$edge + 1.7}] [expr {$xt + 0.2}] [expr {$edge + 2.1}]
-    rect metal3 [expr {$xt - 0.4}] [expr {$edge + 1.5}] [expr {$xt + 0.4}] [expr {$edge + 2.3}]
-    rect via2 [expr {$xt - 0.2}] [expr {$edge + 1.7}] [expr {$xt + 0.2}] [expr {$edge + 2.1}]
-    stub $top $xt [expr {$edge + 1.7}]
-    return [list $x1 [expr {$edge + 2.4}]]
+# Floorplan, rows from the bottom: cell, instance, x. The pairs are placed so that VREF1 and the D node of
+# generator 2 drop straight onto their pins, and the gap between them lies under the PMOS array's NG and PC
+# risers and over the NMOS array's NG and PG pins.
+set width 128.8
+set rows {
+    {{wardref_r1 xr1 16.0} {wardref_control xcontrol 87.31}}
+    {{wardref_nmos xnmos 0}}
+    {{wardref_pair1 xpair1 15.055} {wardref_pair2 xpair2 58.785}}
+    {{wardref_pmos xpmos 3.2}}
 }
 
-# matching groups
-wardref_draw_pmos
-wardref_draw_nmos
-wardref_draw_dfpair
-wardref_draw_r1
+# the channel above each row but the top one, its tracks from the bottom up; supply tracks span the cell
+set channels {
+    {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
+    {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}
+    {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD xvg1_FX xvg2_FX ACTB VDD}
+}
+set pitch 0.8
+
+# metal2 risers from a track in the lower channel to one in the upper: net, x, lower, upper; the column on the
+# right carries the control block's nets up, with supplies between the quiet and the switched ones
+set risers {
+    VSS 0.8 1 2  ACT 4.365 1 2  NG 54.5 1 2  PC 55.4 1 2  PG 57.5 1 2
+    VSS 121.6 0 2  PG 122.4 0 1  PC 123.2 0 1  NG 124.0 0 1  VDD 125.14 0 2  ACT 125.8 0 1  ACTB 126.43 0 2
+}
 
 load wardref
-set x 0.0
-set row_top 0.0
-set placements {
-    wardref_pmos xpmos {}
-    wardref_dfpair xdf1 {DN DN1 FX FX1 VREF VREF1}
-    wardref_dfpair xdf2 {DN DN2 FX FX2 VREF VREF2}
-    wardref_nmos xnmos {}
-    wardref_r1 xr1 {}
-}
-foreach {cell instance rename} $placements {
-    lassign $::wardref_size($cell) width height
-    box [um $x] 0um [um $x] 0um
-    getcell $cell child 0 0
-    select cell [lindex [cellname list childinst wardref] end]
-    identify $instance
-    select clear
-    foreach pin $::wardref_pins($cell) {
-        lassign $pin net pin_x
-        if {[dict exists $rename $net]} {
-            set net [dict get $rename $net]
+set ::verticals {}
+
+# metal2 between two heights at x, refused where it would touch another net's
+proc vertical {net x y0 y1} {
+    set low [expr {min($y0, $y1) - 0.2}]
+    set high [expr {max($y0, $y1) + 0.2}]
+    foreach other $::verticals {
+        lassign $other other_net other_x other_low other_high
+        if {$other_net ne $net && abs($other_x - $x) < 0.535 && $other_low < $high && $low < $other_high} {
+            error "$net at $x meets $other_net at $other_x"
         }
-        stub $net [expr {$x + $pin_x}] $height 0.4
     }
-    set x [expr {$x + $width + $gap}]
-    set row_top [expr {max($row_top, $height)}]
+    lappend ::verticals [list $net $x $low $high]
+    rect metal2 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
 }
 
-# start-up and range switch devices
-set x [expr {$x + 1.5}]
-foreach {name type w l drain gate source body} $small_devices {
-    set right [small_mos $name $type $w $l $drain $gate $source $body $x 1.0]
-    set x [expr {$right + 1.6 + $gap}]
-    set row_top [expr {max($row_top, 6.0)}]
+# the heights of a net's tracks in a channel
+proc tracks {channel net} {
+    set found {}
+    foreach name [lindex $::channels $channel] index [lsearch -all [lindex $::channels $channel] *] {
+        if {$name eq $net} {
+            lappend found [expr {[lindex $::channel_y $channel] + 0.6 + $index * $::pitch}]
+        }
+    }
+    if {$found eq ""} {
+        error "no $net track in channel $channel"
+    }
+    return $found
 }
 
-# capacitor arrays, in columns of one or two
-set column_x {}
-set column_right $x
-set row_y {1.0 37.0}
-foreach {name w l top bottom column row} $capacitors {
-    if {$column >= [llength $column_x]} {
-        lappend column_x [expr {$column_right + 1.0}]
+# a point of net at x attached by a vertical from y to its tracks in channel (to every one, for a supply)
+proc attach {channel net x y} {
+    set heights [tracks $channel $net]
+    set far [expr {$y > [lindex $heights 0] ? [lindex $heights 0] : [lindex $heights end]}]
+    if {$net ni {VSS VDD}} {
+        set heights [list [expr {$y > [lindex $heights 0] ? [lindex $heights end] : [lindex $heights 0]}]]
+        set far [lindex $heights 0]
     }
-    lassign [mim $name $w $l $top $bottom [lindex $column_x $column] [lindex $row_y $row]] right cap_top
-    set column_right [expr {max($column_right, $right + $gap)}]
-    set row_top [expr {max($row_top, $cap_top)}]
+    vertical $net $x $y $far
+    foreach height $heights {
+        lappend ::vias [list $x $height]
+    }
+    dict lappend ::span $channel,$net $x
 }
-set width [expr {$column_right}]
 
-# channel: tracks, then the stubs up to them
-# channel: each track runs only over the span of its stubs, then the stubs up to the tracks
-set span {}
-foreach entry $stubs {
-    lassign $entry net stub_x
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] low high
-        dict set span $net [list [expr {min($low, $stub_x)}] [expr {max($high, $stub_x)}]]
-    } else {
-        dict set span $net [list $stub_x $stub_x]
+# rows, each on the channel below it
+set y 0.0
+set row_y {}
+set ::channel_y {}
+set pins {}
+foreach row $rows {
+    set top $y
+    lappend row_y $y
+    foreach entry $row {
+        lassign $entry cell instance x
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell child 0 0
+        select cell [lindex [cellname list childinst wardref] end]
+        identify $instance
+        select clear
+        foreach pin $::wardref_pins($cell) {
+            lassign $pin net px py
+            set side [expr {$py == 0 ? -1 : 0}]
+            lappend pins [list $net [expr {$x + $px}] [expr {$y + $py}] [expr {[llength $::channel_y] + $side}]]
+        }
+        set top [expr {max($top, $y + [lindex $::wardref_size($cell) 1])}]
     }
-}
-set y [expr {$row_top + 2.0}]
-set track_y {}
-set track_x {}
-foreach {net track_width} $tracks {
-    lassign [dict get $span $net] low high
-    if {$net in $ports} {
-        set low 0.0
+    set y $top
+    if {[llength $::channel_y] < [llength $channels]} {
+        set count [llength [lindex $channels [llength $::channel_y]]]
+        lappend ::channel_y [expr {$y + 0.2}]
+        set y [expr {$y + 0.4 + $count * $pitch + 0.4}]
     }
-    dict set track_y $net [expr {$y + $track_width / 2.0}]
-    dict set track_x $net [expr {$low - 1.0}]
-    rect metal3 [expr {$low - 1.0}] $y [expr {$high + 1.0}] [expr {$y + $track_width}]
-    set y [expr {$y + $track_width + 0.8}]
 }
 set height $y
-foreach entry $stubs {
-    lassign $entry net stub_x stub_y stub_width
-    if {![dict exists $track_y $net]} {
-        error "no track for net $net"
-    }
-    set ty [dict get $track_y $net]
-    rect metal2 [expr {$stub_x - $stub_width / 2.0}] $stub_y [expr {$stub_x + $stub_width / 2.0}] [expr {$ty + 0.2}]
-    rect via2 [expr {$stub_x - 0.2}] [expr {$ty - 0.2}] [expr {$stub_x + 0.2}] [expr {$ty + 0.2}]
+
+# pins and risers to their tracks
+set ::vias {}
+set ::span {}
+foreach pin $pins {
+    lassign $pin net x y channel
+    attach $channel $net $x $y
+}
+foreach {net x low high} $risers {
+    set from [lindex [tracks $low $net] end]
+    set to [lindex [tracks $high $net] 0]
+    vertical $net $x $from $to
+    attach $low $net $x $from
+    attach $high $net $x $to
 }
 
-# labels on the tracks' left ends
-foreach {net name} {VDD VDD VSS VSS MODE MODE VREF1 VREF1 VREF2 VREF2 PG PG PC PC NG NG RS RS DN1 xvg1_DN DN2 xvg2_DN} {
-    set ty [dict get $track_y $net]
-    set tx [dict get $track_x $net]
-    box [um [expr {$tx + 0.1}]] [um [expr {$ty - 0.2}]] [um [expr {$tx + 0.6}]] [um [expr {$ty + 0.2}]]
-    label $name e metal3
-    if {$name in $ports} {
-        port make
+# Cf, two rows of three abutted units whose bottom plates (VSS) merge along each row; the top plates (VREF2) are
+# joined in metal4 across the gap between the rows, clear of the bottom plates' metal4 strips at each unit's right
+set cf_w 31.86
+set cf_h 30.4
+set cf_x 1.6
+set cf_top [expr {$height - 0.1 - $cf_h}]
+set cf_bottom [expr {$cf_top - 3.0 - $cf_h}]
+set strap [expr {$cf_bottom + $cf_h + 1.5}]
+foreach row_bottom [list $cf_bottom $cf_top] names {{XCF1 XCF2 XCF3} {XCF4 XCF5 XCF6}} {
+    foreach name $names column {0 1 2} {
+        box [um [expr {$cf_x + $column * $cf_w}]] [um $row_bottom] [um [expr {$cf_x + $column * $cf_w}]] [um $row_bottom]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 30
+    }
+
+    # the row's bottom plate out to the VSS riser at the cell's left edge
+    rect metal3 0.4 [expr {$row_bottom + 2.0}] [expr {$cf_x + 0.1}] [expr {$row_bottom + 3.0}]
+    via 2 0.8 [expr {$row_bottom + 2.5}]
+    attach 2 VSS 0.8 [expr {$row_bottom + 2.5}]
+}
+foreach column {0 1 2} {
+    set x [expr {$cf_x + $column * $cf_w + 15.0}]
+    rect metal4 [expr {$x - 1.0}] [expr {$cf_bottom + 29.9}] [expr {$x + 1.0}] [expr {$cf_top + 0.5}]
+}
+set island [expr {$cf_x + 3 * $cf_w + 1.9}]
+rect metal4 [expr {$cf_x + 14.0}] [expr {$strap - 0.5}] [expr {$island + 0.4}] [expr {$strap + 0.5}]
+via 3 $island $strap
+rect metal3 [expr {$island - 0.35}] [expr {$strap - 0.35}] [expr {$island + 0.35}] [expr {$strap + 0.35}]
+via 2 $island $strap
+attach 1 VREF2 $island $strap
+
+# C0 at the top right, its bottom plate (K) by a metal3 tab to the K riser and its top plate (VDD) by a metal4
+# tab over the top to the VDD riser
+set c0_x 101.0
+set c0_y [expr {$height - 25.0}]
+box [um $c0_x] [um $c0_y] [um $c0_x] [um $c0_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC0 w 20 l 20
+rect metal3 [expr {$c0_x + 21.0}] [expr {$c0_y + 2.0}] 128.4 [expr {$c0_y + 3.0}]
+via 2 128.0 [expr {$c0_y + 2.5}]
+attach 0 K 128.0 [expr {$c0_y + 2.5}]
+set c0_tab [expr {$c0_y + 22.2}]
+rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] [expr {$c0_tab + 0.5}]
+rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_tab - 0.5}] 127.6 [expr {$c0_tab + 0.5}]
+via 3 127.2 $c0_tab
+rect metal3 126.85 [expr {$c0_tab - 0.35}] 127.55 [expr {$c0_tab + 0.35}]
+via 2 127.2 $c0_tab
+attach 2 VDD 127.2 $c0_tab
+
+# tracks over their points; supplies across the cell, VREF1 and VREF2 on out to their ports
+dict lappend ::span 1,VREF1 0.2
+dict lappend ::span 1,VREF2 [expr {$width - 0.2}]
+foreach channel {0 1 2} {
+    foreach net [lsort -unique [lindex $channels $channel]] {
+        if {$net in {VSS VDD}} {
+            set low 0.2
+            set high [expr {$width - 0.2}]
+        } elseif {[dict exists $::span $channel,$net]} {
+            set xs [lsort -real [dict get $::span $channel,$net]]
+            set low [lindex $xs 0]
+            set high [lindex $xs end]
+        } else {
+            continue
+        }
+        foreach track [tracks $channel $net] {
+            rect metal1 [expr {$low - 0.2}] [expr {$track - 0.2}] [expr {$high + 0.2}] [expr {$track + 0.2}]
+        }
     }
 }
+foreach point $::vias {
+    via 1 {*}$point
+}
 
-file mkdir build/layout
+# ports on the cell's edges
+set vref1 [tracks 1 VREF1]
+set vref2 [tracks 1 VREF2]
+set vss [lindex [tracks 1 VSS] 0]
+set vdd [lindex [tracks 2 VDD] end]
+foreach {net x0 y x1} [list VREF1 0 $vref1 0.4 VSS 0 $vss 0.4 VREF2 [expr {$width - 0.4}] $vref2 $width \
+        VDD [expr {$width - 0.4}] $vdd $width] {
+    tag $net metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}] 1
+}
+set mode_y [expr {[lindex $row_y 0] + $::wardref_mode_y}]
+tag MODE metal3 [expr {$width - 0.4}] [expr {$mode_y - 0.2}] $width [expr {$mode_y + 0.2}] 1
+
+# the nets that benches reach, labelled on their tracks
+foreach {channel net name} {1 PG PG 1 PC PC 1 NG NG 0 RS RS 2 xvg1_DN xvg1_DN 2 xvg2_DN xvg2_DN} {
+    set x [lindex [lsort -real [dict get $::span $channel,$net]] 0]
+    set y [lindex [tracks $channel $net] 0]
+    tag $name metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 puts "wardref [format %.1f $width] x [format %.1f $height] um"
+file mkdir build/layout
 gds write build/layout/wardref.gds
 cd build/layout
 writeall force
+lef write wardref.lef -hide
 quit -noprompt

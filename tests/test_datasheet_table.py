@@ -38,3 +38,11 @@ def test_a_missing_figure_or_corner_is_named(tmp_path):
         datasheet_table.spread(tmp_path, "function", "range_step_mv", 1, "both")
     with pytest.raises(datasheet_table.Missing, match="no such run folder"):
         datasheet_table.spread(tmp_path, "psrr", "psrr_vref1_db", 1, "sleep")
+
+
+def test_spread_over_the_supply_range_takes_tt_at_1v8_as_typical(tmp_path):
+    for folder, value in (("tt_active_0_vdd_1.5", 50.0), ("tt_active_0_vdd_1.8", 56.0), ("tt_active_0_vdd_1.95", 60.0),
+                          ("ss_cold_active_0_vdd_1.95", 107.0), ("ss_cold_active_1_vdd_1.95", 1000.0)):
+        run(tmp_path, "drift", folder, f"drift_vref1_plain_ppm = {value}\n", "command.log")
+    low, typical, high, count = datasheet_table.spread(tmp_path, "drift", "drift_vref1_plain_ppm", 1, "sleep")
+    assert (low, typical, high, count) == (50.0, 56.0, 107.0, 4)
