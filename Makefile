@@ -95,7 +95,7 @@ montecarlo: netlists layout
 
 # the corner tables that README.md quotes: a whole run on the extracted layout, and every bench on the schematic
 # with its estimated wire loads
-BENCHES := function startup drift psrr noise idd mismatch loop model
+BENCHES := function startup drift psrr noise idd mismatch loop kickback model
 VALUES := awk -F, 'NR == 1 {print "| Row | Where | Value | Unit |"; print "|---|---|---|---|"; next} {print "| " $$1 " | " $$2 " | " $$3 " | " $$4 " |"}'
 
 record: netlists layout

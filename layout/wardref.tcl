@@ -10,9 +10,8 @@ foreach {part calls} {draw {} pmos {wardref_draw_pmos} pairs {{wardref_draw_pair
     }
 }
 
-# Floorplan, rows from the bottom: cell, instance, x. The pairs are placed so that VREF1 and the D node of
-# generator 2 drop straight onto their pins, and the gap between them lies under the PMOS array's NG and PC
-# risers and over the NMOS array's NG and PG pins.
+# Floorplan rows from the bottom (cell, instance, x). The pairs put VREF1 and xvg2_DN straight over their pins,
+# and their gap under the PMOS NG and PC risers and over the NMOS NG and PG pins.
 set width 128.8
 set rows {
     {{wardref_r1 xr1 16.0} {wardref_control xcontrol 87.31}}
@@ -21,7 +20,7 @@ set rows {
     {{wardref_pmos xpmos 3.2}}
 }
 
-# the channel above each row but the top one, its tracks from the bottom up; supply tracks span the cell
+# the channel above each row but the top one, tracks from the bottom up
 set channels {
     {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
     {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}
@@ -29,8 +28,7 @@ set channels {
 }
 set pitch 0.8
 
-# metal2 risers from a track in the lower channel to one in the upper: net, x, lower, upper; the column on the
-# right carries the control block's nets up, with supplies between the quiet and the switched ones
+# metal2 risers between channels (net, x, lower, upper), supplies between the quiet and the switched nets
 set risers {
     VSS 0.8 1 2  ACT 4.365 1 2  NG 54.5 1 2  PC 55.4 1 2  PG 57.5 1 2
     VSS 121.6 0 2  PG 122.4 0 1  PC 123.2 0 1  NG 124.0 0 1  VDD 125.14 0 2  ACT 125.8 0 1  ACTB 126.43 0 2
@@ -55,12 +53,9 @@ proc vertical {net x y0 y1} {
 
 # the heights of a net's tracks in a channel
 proc tracks {channel net} {
-    set found {}
-    foreach name [lindex $::channels $channel] index [lsearch -all [lindex $::channels $channel] *] {
-        if {$name eq $net} {
-            lappend found [expr {[lindex $::channel_y $channel] + 0.6 + $index * $::pitch}]
-        }
-    }
+    set found [lmap index [lsearch -all -exact [lindex $::channels $channel] $net] {
+        expr {[lindex $::channel_y $channel] + 0.6 + $index * $::pitch}
+    }]
     if {$found eq ""} {
         error "no $net track in channel $channel"
     }
@@ -70,23 +65,25 @@ proc tracks {channel net} {
 # a point of net at x attached by a vertical from y to its tracks in channel (to every one, for a supply)
 proc attach {channel net x y} {
     set heights [tracks $channel $net]
-    set far [expr {$y > [lindex $heights 0] ? [lindex $heights 0] : [lindex $heights end]}]
+    set above [expr {$y > [lindex $heights 0]}]
     if {$net ni {VSS VDD}} {
-        set heights [list [expr {$y > [lindex $heights 0] ? [lindex $heights end] : [lindex $heights 0]}]]
-        set far [lindex $heights 0]
+        set heights [lindex $heights [expr {$above ? "end" : 0}]]
     }
-    vertical $net $x $y $far
-    foreach height $heights {
-        lappend ::vias [list $x $height]
-    }
+    vertical $net $x $y [lindex $heights [expr {$above ? 0 : "end"}]]
+    lappend ::vias {*}[lmap height $heights {list $x $height}]
     dict lappend ::span $channel,$net $x
 }
 
+# a metal4 plate wire down to a track of net in channel
+proc plate_tap {channel net x y} {
+    via 3 $x $y
+    patch metal3 $x $y 0.35
+    via 2 $x $y
+    attach $channel $net $x $y
+}
+
 # rows, each on the channel below it
-set y 0.0
-set row_y {}
-set ::channel_y {}
-set pins {}
+lassign {0.0 {} {} {}} y row_y ::channel_y pins
 foreach row $rows {
     set top $y
     lappend row_y $y
@@ -99,8 +96,7 @@ foreach row $rows {
         select clear
         foreach pin $::wardref_pins($cell) {
             lassign $pin net px py
-            set side [expr {$py == 0 ? -1 : 0}]
-            lappend pins [list $net [expr {$x + $px}] [expr {$y + $py}] [expr {[llength $::channel_y] + $side}]]
+            lappend pins [list [expr {[llength $::channel_y] - ($py == 0)}] $net [expr {$x + $px}] [expr {$y + $py}]]
         }
         set top [expr {max($top, $y + [lindex $::wardref_size($cell) 1])}]
     }
@@ -114,11 +110,9 @@ foreach row $rows {
 set height $y
 
 # pins and risers to their tracks
-set ::vias {}
-set ::span {}
+lassign {} ::vias ::span
 foreach pin $pins {
-    lassign $pin net x y channel
-    attach $channel $net $x $y
+    attach {*}$pin
 }
 foreach {net x low high} $risers {
     set from [lindex [tracks $low $net] end]
@@ -128,17 +122,16 @@ foreach {net x low high} $risers {
     attach $high $net $x $to
 }
 
-# Cf, two rows of three abutted units whose bottom plates (VSS) merge along each row; the top plates (VREF2) are
-# joined in metal4 across the gap between the rows, clear of the bottom plates' metal4 strips at each unit's right
-set cf_w 31.86
-set cf_h 30.4
-set cf_x 1.6
+# Cf, two rows of three abutted units whose bottom plates (VSS) merge along each row. The top plates (VREF2) are
+# joined in metal4 across the gap between the rows, clear of the bottom plates' metal4 strips at each unit's right.
+lassign {31.86 30.4 1.6} cf_w cf_h cf_x
 set cf_top [expr {$height - 0.1 - $cf_h}]
 set cf_bottom [expr {$cf_top - 3.0 - $cf_h}]
 set strap [expr {$cf_bottom + $cf_h + 1.5}]
 foreach row_bottom [list $cf_bottom $cf_top] names {{XCF1 XCF2 XCF3} {XCF4 XCF5 XCF6}} {
     foreach name $names column {0 1 2} {
-        box [um [expr {$cf_x + $column * $cf_w}]] [um $row_bottom] [um [expr {$cf_x + $column * $cf_w}]] [um $row_bottom]
+        set x [um [expr {$cf_x + $column * $cf_w}]]
+        box $x [um $row_bottom] $x [um $row_bottom]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 30
     }
 
@@ -148,18 +141,13 @@ foreach row_bottom [list $cf_bottom $cf_top] names {{XCF1 XCF2 XCF3} {XCF4 XCF5 
     attach 2 VSS 0.8 [expr {$row_bottom + 2.5}]
 }
 foreach column {0 1 2} {
-    set x [expr {$cf_x + $column * $cf_w + 15.0}]
-    rect metal4 [expr {$x - 1.0}] [expr {$cf_bottom + 29.9}] [expr {$x + 1.0}] [expr {$cf_top + 0.5}]
+    riser [expr {$cf_x + $column * $cf_w + 15.0}] [expr {$cf_bottom + 29.9}] [expr {$cf_top + 0.5}] 2.0 metal4
 }
 set island [expr {$cf_x + 3 * $cf_w + 1.9}]
 rect metal4 [expr {$cf_x + 14.0}] [expr {$strap - 0.5}] [expr {$island + 0.4}] [expr {$strap + 0.5}]
-via 3 $island $strap
-rect metal3 [expr {$island - 0.35}] [expr {$strap - 0.35}] [expr {$island + 0.35}] [expr {$strap + 0.35}]
-via 2 $island $strap
-attach 1 VREF2 $island $strap
+plate_tap 1 VREF2 $island $strap
 
-# C0 at the top right, its bottom plate (K) by a metal3 tab to the K riser and its top plate (VDD) by a metal4
-# tab over the top to the VDD riser
+# C0 at the top right, bottom plate (K) by a metal3 tab and top plate (VDD) by a metal4 tab to their risers
 set c0_x 101.0
 set c0_y [expr {$height - 25.0}]
 box [um $c0_x] [um $c0_y] [um $c0_x] [um $c0_y]
@@ -170,28 +158,23 @@ attach 0 K 128.0 [expr {$c0_y + 2.5}]
 set c0_tab [expr {$c0_y + 22.2}]
 rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] [expr {$c0_tab + 0.5}]
 rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_tab - 0.5}] 127.6 [expr {$c0_tab + 0.5}]
-via 3 127.2 $c0_tab
-rect metal3 126.85 [expr {$c0_tab - 0.35}] 127.55 [expr {$c0_tab + 0.35}]
-via 2 127.2 $c0_tab
-attach 2 VDD 127.2 $c0_tab
+plate_tap 2 VDD 127.2 $c0_tab
 
-# tracks over their points; supplies across the cell, VREF1 and VREF2 on out to their ports
+# tracks over their points, supplies across the cell, VREF1 and VREF2 out to their ports
 dict lappend ::span 1,VREF1 0.2
 dict lappend ::span 1,VREF2 [expr {$width - 0.2}]
 foreach channel {0 1 2} {
     foreach net [lsort -unique [lindex $channels $channel]] {
         if {$net in {VSS VDD}} {
-            set low 0.2
-            set high [expr {$width - 0.2}]
+            set xs [list 0.2 [expr {$width - 0.2}]]
         } elseif {[dict exists $::span $channel,$net]} {
-            set xs [lsort -real [dict get $::span $channel,$net]]
-            set low [lindex $xs 0]
-            set high [lindex $xs end]
+            set xs [dict get $::span $channel,$net]
         } else {
             continue
         }
         foreach track [tracks $channel $net] {
-            rect metal1 [expr {$low - 0.2}] [expr {$track - 0.2}] [expr {$high + 0.2}] [expr {$track + 0.2}]
+            rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$track - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$track + 0.2}]
         }
     }
 }
@@ -200,22 +183,19 @@ foreach point $::vias {
 }
 
 # ports on the cell's edges
-set vref1 [tracks 1 VREF1]
-set vref2 [tracks 1 VREF2]
-set vss [lindex [tracks 1 VSS] 0]
-set vdd [lindex [tracks 2 VDD] end]
-foreach {net x0 y x1} [list VREF1 0 $vref1 0.4 VSS 0 $vss 0.4 VREF2 [expr {$width - 0.4}] $vref2 $width \
-        VDD [expr {$width - 0.4}] $vdd $width] {
-    tag $net metal1 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}] 1
+foreach {net channel index x} [list VREF1 1 0 0 VSS 1 0 0 VREF2 1 0 [expr {$width - 0.4}] VDD 2 end \
+        [expr {$width - 0.4}]] {
+    set y [lindex [tracks $channel $net] $index]
+    tag $net metal1 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] 1
 }
 set mode_y [expr {[lindex $row_y 0] + $::wardref_mode_y}]
 tag MODE metal3 [expr {$width - 0.4}] [expr {$mode_y - 0.2}] $width [expr {$mode_y + 0.2}] 1
 
 # the nets that benches reach, labelled on their tracks
-foreach {channel net name} {1 PG PG 1 PC PC 1 NG NG 0 RS RS 2 xvg1_DN xvg1_DN 2 xvg2_DN xvg2_DN} {
-    set x [lindex [lsort -real [dict get $::span $channel,$net]] 0]
+foreach {channel net} {1 PG 1 PC 1 NG 0 RS 2 xvg1_DN 2 xvg2_DN} {
+    set x [tcl::mathfunc::min {*}[dict get $::span $channel,$net]]
     set y [lindex [tracks $channel $net] 0]
-    tag $name metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    tag $net metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 puts "wardref [format %.1f $width] x [format %.1f $height] um"

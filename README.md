@@ -8,7 +8,8 @@ PTAT term set by their current-density ratio. VREF1 feeds the wake-up comparator
 filter and feeds the acquisition ADC, so comparator kickback stays off the ADC reference. MODE selects a sleep range
 of about 15 nA a branch or an active range at ten times that. Every subthreshold device is one unit plus nine
 extensions whose gates stay on their bias lines and whose drains are switched, and R1 is tapped at one tenth, so
-every current density, and both outputs, stay put across a range change. There is no trim. The supply is 1.5 to
+every current density is kept across a range change and the nominal circuit's outputs do not move. Under
+mismatch each part steps by its own amount (about 2.6 mV sigma, see Results). There is no trim. The supply is 1.5 to
 1.95 V and the temperature 0 to 70 C.
 
 The threshold-difference output and the capacitor start-up follow Yue et al., "16.8/15.2 ppm/°C 81 nW High PSRR
@@ -34,79 +35,92 @@ MODE->| wardref_range    |<---------------+               VREF1             VREF
 Every figure below comes from the drawn reference, extracted by Magic (capacitance only), in the whole run that CI
 makes (`make record`, runs/corners.md), or from the schematic with its estimated wire loads
 (`make record-schematic`, runs/schematic.md). Both cover the three locked corners tt (1.8 V, 27 C), ss_cold (ss,
-1.5 V, 0 C, high R and C) and ff_hot (ff, 1.95 V, 70 C, low R and C), and the crossing ss_cold_low_rc (ss, 1.5 V,
-0 C, low R and C), which signoff/wardref.toml adds. Rows hold in both ranges unless marked.
+1.5 V, 0 C, high R and C) and ff_hot (ff, 1.95 V, 70 C, low R and C), and the crossing ss_cold_low_rc (ss, 0 C,
+low R and C), which signoff/wardref.toml adds. Every row runs at 1.5, 1.8 and 1.95 V at each corner, but the supply
+current (1.8 V, 27 C) and the typical-corner rows (function_tt, mismatch). Rows hold in both ranges unless marked.
 
 | Figure | Limit | Extracted, worst | Worst at | Schematic, worst | Status |
 |---|---|---|---|---|---|
-| VREF1, VREF2, each range (V) | 0.1 to 0.2 | 0.1217 to 0.1316 (0.1270 at tt) | ss_cold, ff_hot | 0.1218 to 0.1316 | met |
-| Start-up to 1 %, sleep (ms) | at most 2 | 0.075 | ss_cold | 0.072 | met |
-| Mode-switch settling to 1 % (us) | at most 250, own row | 124 | ss_cold | 105 | met |
-| Output step between the ranges (mV) | at most 1, own row | 0.014 | ss_cold | 0.036 | met |
-| Core loop gain, peak (dB) | at most -6 | -9.6 | ff_hot, sleep | -9.6 | met |
-| Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 94 | ss_cold_low_rc | 95 | met |
-| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.025 (VREF1), 0.020 (VREF2) | tt, sleep | 0.020, 0.023 | met |
-| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.023 (VREF1), 0.022 (VREF2) | tt, sleep | | met |
-| PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.7 | ss_cold_low_rc | 43.7 | met |
-| Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 199 | ff_hot | 199 | met |
-| Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 127 | ss_cold_low_rc | 128 | met |
-| Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1267 | ss_cold_low_rc | 1282 | met |
-| Model against transistors, 0 to 70 C (mV) | at most 1 | 0.085 | ss_cold, active | 0.104 | met |
-| The same with R1's coefficient in both (mV) | at most 1, own row | 0.078 | ss_cold, active | 0.111 | met |
+| VREF1, VREF2, each range (V) | 0.1 to 0.2 | 0.1218 to 0.1316 (0.1270 at tt) | ss_cold 1.5 V, ff_hot | 0.1218 to 0.1316 | met |
+| Start-up to 1 %, sleep (ms) | at most 2 | 0.070 | ss_cold 1.8 V | 0.070 | met |
+| Mode-switch settling to 1 % (us) | at most 250, own row | 133 | ss_cold 1.95 V | 113 | met |
+| Output step between the ranges, nominal circuit (mV) | at most 1, own row | 0.022 | ff_hot 1.5 V | 0.055 | met |
+| Core loop gain, peak (dB) | at most -6 | -9.5 | ff_hot 1.5 V, sleep | -9.5 | met |
+| Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 108 | ss_cold_low_rc 1.95 V | 108 | met |
+| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.018 (VREF1), 0.021 (VREF2) | tt, sleep | 0.019, 0.017 | met |
+| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.022 (VREF1), 0.021 (VREF2) | tt, sleep | | met |
+| PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.3 | ff_hot 1.5 V, active | 43.3 | met |
+| Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 199 | ff_hot 1.5 V | 199 | met |
+| Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 128 | ss_cold_low_rc | 128 | met |
+| Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1282 | ss_cold_low_rc | 1282 | met |
+| VREF2 over VREF1 under the comparator's kick (dB) | at most -66, own row | -70.4 | ff_hot 1.95 V | -70.4 | met |
+| Model against transistors, 0 to 70 C (mV) | at most 1 | 0.104 | ss_cold_low_rc 1.5 V, sleep | 0.104 | met |
+| The same with R1's coefficient in both (mV) | at most 1, own row | 0.110 | ss_cold_low_rc 1.5 V, sleep | 0.111 | met |
+| Model's box drift less the transistors' (ppm/C) | at most 10, own row | 8.87 | ss_cold 1.5 V, sleep | 8.89 | met |
 
-The 300-sample line is runs/montecarlo_tt.txt (`make montecarlo`, extracted). The drift over 1.5 to 1.95 V at
-every corner (runs/sweep_temp.txt, `make sweep-temp`, extracted) is at most 107 ppm/C, at ss_cold_low_rc and
-1.95 V. Every bench also ran once at the other crossings of the ranges, ff at 70 C and 1.5 V and each extreme
-with its passives reversed, on the schematic and on the extracted layout, and met every row (runs/crossings.txt,
-`make crossings`).
+The 300-sample lines are runs/montecarlo_tt.txt (`make montecarlo`, extracted). Over those samples the active
+range's output less the sleep range's has a sigma of 2.65 mV (VREF1) and 2.58 mV (VREF2) and reaches 8.3 mV, so
+only the nominal circuit keeps its outputs within the own row's 1 mV across a range change; a part's outputs step
+by about as much as their spread in the sleep range, where only the unit devices conduct. Every bench also ran once at the other crossings of the
+ranges, ff at 70 C and 1.5 V and each extreme with its passives reversed, on the schematic and on the extracted
+layout, and met every row (runs/crossings.txt, `make crossings`).
 
 ngspice gives res_xhigh_po no temperature coefficient and no thermal noise. The drift bench therefore runs twice,
 once as ngspice gives R1 and once with the model card's tc1 and tc2 applied to every R1 segment by a behavioural
 copy (wardref/drift.py), and the judged figure is the larger. The noise bench adds each segment's thermal noise in
-its copy (wardref/noise.py) and prints the figure without R1 beside the judged one. Mismatch is largest in the
-sleep range, where only the unit devices conduct.
+its copy (wardref/noise.py) and prints the figure without R1 beside the judged one.
 
 The Python model (wardref/model.py) solves each output from device curves that the model bench fits at each
 corner to block runs of its own, at the design's sizes, and is compared with the whole circuit's temperature
-sweep. The planted follower slip moves both outputs by about 2.8 mV, which the model, keeping its own sizes,
-misses by 2.75 to 2.91 mV at every corner (runs/model_fault.txt, `make model-fault`). doc/datasheet.rst is the
+sweep, both in level (err_mv) and in box drift (shape_ppm). The planted follower slip moves both outputs by about
+2.8 mV, which the model, keeping its own sizes, misses (runs/model_fault.txt, `make model-fault`), and a model that
+holds D's slope factor at its 27 C value misses the drift by about 89 ppm/C at tt. doc/datasheet.rst is the
 reference manual, with the full table of characteristics and its plots.
 
 The function bench also prints the largest excursion of each output after each MODE edge. On the extracted
-layout at tt VREF1 moves by 76 mV after the sleep-to-active edge and 53 mV after the return, and VREF2, behind Cf,
-by 5 and 10 mV (runs/corners.md, the function bench's figures). Both are back within 1 % inside the settling
-time above, so the wake-up comparator must ignore VREF1 for that long after a range change
-(doc/mode_edge_excursion.rst).
+layout at tt VREF1 moves by 38 mV after the sleep-to-active edge and 58 mV after the return, against 43 and 53 mV
+on the schematic, and VREF2, behind Cf, by 4 and 6 mV (runs/corners.md and runs/schematic.md, the function
+bench's figures). Both are back within 1 % inside the settling time above, so the wake-up comparator must ignore
+VREF1 for that long after a range change (doc/mode_edge_excursion.rst).
 
 The supply current is drawn through 100 ohm from a 10 us ramp. MODE comes from a kit inverter (sky130_fd_sc_hd__inv_1,
 simulated from its own extracted layout) through 1 kohm, VREF1 is loaded by an nfet 4/1 gate as the comparator
-input and VREF2 by a 22 um by 22 um MIM capacitor as the ADC's sampling input.
+input and VREF2 by a 22 um by 22 um MIM capacitor as the ADC's sampling input. The kickback bench drives 15 fF onto
+VREF1 from a second kit inverter clocked at 100 kHz.
 
 ## Layout
 
 ![wardref, drawn](doc/wardref_layout.png)
 
-The reference is drawn in one row under a channel of metal3 tracks, one for each net, which straight metal2 stubs
-reach from every pin (layout/wardref.tcl, which sources one script for each matching group). From the left: the
-PMOS array (MPA, MPB, both MPD copies and the PC bias MB in one n-well, the four conducting units in the centre),
-the two D/F threshold pairs (their conducting units in the centre, lvt implant over F only), the NMOS array (M11,
-both sinks and MBN interleaved, M12 around them), R1 (ten res_xhigh_po_0p35 segments with a dummy at each side),
-the start-up and range switch devices, C0 and the six Cf units. VREF1 runs between the supply tracks and the nets
-that switch with MODE lie at the far side of the channel. The cell is 675.8 um by 98.2 um, 65,434 um2
-(signoff/wardref_layout.toml), against a planned 20,000 um2, because the groups sit side by side in one row.
-signoff/wardref_layout.toml finds zero DRC errors (the kit's KLayout deck and Magic's full rules) and an LVS
-match, and its function row is met at every corner on the extracted layout. doc/wardref_layout.png is made by
-doc/layout_png.py from build/layout/wardref.gds.
+The reference is drawn as one cell in four rows with a channel of metal1 tracks between each two
+(layout/wardref.tcl, which places the group cells of layout/pmos.tcl, layout/pairs.tcl, layout/nmos.tcl and
+layout/control.tcl, drawn with the helpers of layout/draw.tcl). From the top: the PMOS array (MPA, MPB, both MPD
+copies as a 5 by 12 array with their units as a cross-quad at the centre, MB, the cascodes and the pfet switches,
+in one n-well), the two threshold pairs (D above and below F in three rows, one lvt block over each F row), the
+NMOS array (M11, M12, both sinks in two rows with their units as a cross-quad, MBN and the switches), and R1 with
+the start-up and range block. The six Cf units lie over the PMOS array and the pairs, their bottom plates on VSS,
+and C0 beside them. Every matched group is common-centroid in both axes for its ten-unit devices, which
+tests/test_matching.py checks on Magic's extraction of the cell, together with the device list against the
+schematic. Each track spans only its own pins, VREF1, VREF2 and both D nodes run between VSS tracks, and the
+switched nets are kept off the quiet ones. The cell is 128.8 um by 133.7 um, 17,221 um2 (the area goal of
+signoff/wardref_layout.toml), against the planned 20,000 um2. signoff/wardref_layout.toml finds zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match and a LEF abstract true to the layout, and its
+function row is met at every corner and supply on the extracted layout. `make antenna` runs Magic's antenna check
+with the kit's rules and finds no violation. doc/wardref_layout.png is made by doc/layout_png.py from
+build/layout/wardref.gds.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | 1.5 to 1.95 V |
-| VSS | supply | ground, also the substrate of every nfet |
-| MODE | input | high selects the active range (about 150 nA a branch), low the sleep range (about 15 nA) |
-| VREF1 | output | reference for the wake-up comparator, about 0.13 V, high impedance |
-| VREF2 | output | reference for the ADC, about 0.13 V, with 10.9 pF to VSS |
+Every pin is a labelled shape on the cell's edge, and `make layout` writes the LEF abstract
+(build/layout/wardref.lef, Magic's `lef write -hide`), which is built and not committed.
+
+| Pin | Direction | Layer, edge | Description |
+|---|---|---|---|
+| VDD | supply | metal1, right | 1.5 to 1.95 V |
+| VSS | supply | metal1, left | ground, also the substrate of every nfet |
+| MODE | input | metal3, right | high selects the active range (about 150 nA a branch), low the sleep range (about 15 nA) |
+| VREF1 | output | metal1, left | reference for the wake-up comparator, about 0.13 V, high impedance |
+| VREF2 | output | metal1, right | reference for the ADC, about 0.13 V, with 10.9 pF to VSS |
 
 ## Source
 
@@ -115,9 +129,9 @@ doc/layout_png.py from build/layout/wardref.gds.
 | xschem/ | the leaf cells wardref_startup, wardref_core, wardref_vgen and wardref_range, as schematics and symbols |
 | spice/wardref.spice | the top level: the five blocks and Cf |
 | spice/wireload.spice | the estimated wire loads, which make adds for schematic runs only |
-| layout/ | the Magic Tcl script of the drawn reference (wardref.tcl) and of its matching groups |
+| layout/ | the Magic Tcl scripts of the drawn reference (wardref.tcl), of its groups (pmos.tcl, pairs.tcl, nmos.tcl with R1, control.tcl) and their shared helpers (draw.tcl), and the antenna check (antenna.tcl) |
 | benches/ | ngspice decks, one for each group of figures |
-| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, worst corner), the command benches that work on copies of the netlist (drift, noise, loop), the model (model.py) and its bench (model_bench.py) |
+| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, kickback, worst corner), the command benches that work on copies of the netlist (drift, noise, loop), the model (model.py) and its bench (model_bench.py), and the matching and device-list check of the drawn cell (matching.py) |
 | signoff/ | the sign-off configurations, their locked limits, and the pending list |
 | sweeps/ | the configuration of the crossings, which CI does not run |
 | tests/ | pytest tests of the package, their cases, and the planted faults |
@@ -142,20 +156,25 @@ builds the netlists and the layout and runs the function bench at the typical co
 python3 -m pip install -e ".[test,datasheet]" && make check
 ```
 
-runs the tests: pytest, then `signoff run` whole on every configuration in signoff/ (signoff/wardref.toml, every
-row on the extracted layout, and signoff/wardref_layout.toml, DRC, LVS and the drawn function row), then prints
-the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner. The longer runs record their
-output in runs/ whatever the verdict: `make record` and `make record-schematic` (the tables above),
-`make sweep-temp` (drift at every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples),
-`make crossings`, `make design-failures` and `make model-fault` (err_mv of the clean design and of the planted
-follower slip). `make release` records `signoff run --release` on each configuration. `make datasheet` writes
+runs the tests: pytest (including the matching and device-list checks of the drawn cell), Magic's antenna check
+(`make antenna`), then `signoff run` whole on every configuration in signoff/ (signoff/wardref.toml, every row on
+the extracted layout, and signoff/wardref_layout.toml, DRC, LVS, the LEF, the area goal and the drawn function
+row), then prints the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner, and
+`make matching` prints the matching check of the drawn cell. The longer runs record their output in runs/
+whatever the verdict: `make record` and `make record-schematic` (the tables above), `make sweep-temp` (drift at
+every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples), `make crossings`,
+`make design-failures` and `make model-fault` (err_mv of the clean design and of the planted follower slip).
+`make release` records `signoff run --release` on each configuration. `make datasheet` writes
 doc/datasheet_table.rst and the plots from the runs of `make record`, `make record-schematic` and
 `make montecarlo`; it needs matplotlib (`pip install -e ".[datasheet]"`).
 `$PYTHON_EXE doc/layout_png.py build/layout/wardref.gds doc/wardref_layout.png` redraws the layout picture.
 
 ## Open items
 
-signoff/pending lists what is not built or not met, and CI prints it. At present it is empty: every row of the
-specification and every project row is met at every corner on the extracted layout, and signoff/wardref.toml and
-signoff/wardref_layout.toml both end SIGNOFF PASS (runs/signoff_run.txt, runs/release_wardref.txt and
-runs/release_wardref_layout.txt).
+signoff/pending lists what is not built or not met, and CI prints it. Every row of the specification and every
+project row is met at every corner and supply on the extracted layout. The open items are the antenna check,
+which signoff lacks and `make antenna` stands in for (a 'tool:' row), the layout scripts' length (1,324 lines
+against fewer than the first drawing's 1,168), VREF1's excursion after the return to sleep, 5.1 mV from the
+schematic's at tt against the 5 mV wanted (doc/mode_edge_excursion.rst), and the PMOS mirror's bottom matched row,
+which has no dummy row between it and the devices below it in the well. Only a run whose last line is SIGNOFF PASS
+is signed off.
