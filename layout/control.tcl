@@ -50,9 +50,7 @@ proc small_mos {name type w l drain gate source body x y} {
 }
 
 proc wardref_draw_control {} {
-    set cell wardref_control
-    load $cell
-    set ::wardref_pins($cell) {}
+    set cell [open_cell wardref_control]
 
     # device row
     set stubs {}
@@ -66,12 +64,8 @@ proc wardref_draw_control {} {
 
     # tracks over the span of their stubs, VSS across the cell and MODE on to the right edge
     set span {}
-    foreach stub $stubs {
-        dict lappend span [lindex $stub 0] [lindex $stub 1]
-    }
-    dict for {net xs} $span {
-        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
+    foreach stub $stubs {dict lappend span [lindex $stub 0] [lindex $stub 1]}
+    dict for {net xs} $span {dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
     set y 8.5
     set track_y {}
     foreach net $::wardref_control_tracks {
@@ -97,9 +91,7 @@ proc wardref_draw_control {} {
         lassign [dict get $span $net] x px
         tag $net metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys 0] + 0.2}]
         if {$net ne "MODE"} {
-            foreach level $ys {
-                via 2 $px $level
-            }
+            foreach level $ys {via 2 $px $level}
             edge_pin $cell $net $px [lindex $ys 0] $height
         }
     }

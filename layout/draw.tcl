@@ -1,4 +1,11 @@
-# drawing helpers shared by every group script, all in microns on the 5 nm grid
+# all in microns on the 5 nm grid
+
+# a group cell, opened with no pins yet
+proc open_cell {cell} {
+    load $cell
+    set ::wardref_pins($cell) {}
+    return $cell
+}
 
 # Magic has snap and tag commands of its own, which the kit's generators call, so both procs pass Magic's forms on
 proc snap {args} {
@@ -14,24 +21,18 @@ proc um {value} {
 
 # a net's label on a shape already drawn; ports are made only in the top cell
 proc tag {args} {
-    if {[llength $args] < 6} {
-        return [uplevel 1 [list ::magic::tag {*}$args]]
-    }
+    if {[llength $args] < 6} {return [uplevel 1 [list ::magic::tag {*}$args]]}
     lassign $args net layer x0 y0 x1 y1 port
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $net c $layer
-    if {$port eq "1"} {
-        port make
-    }
+    if {$port eq "1"} {port make}
 }
 
 # a rectangle, labelled with its net if one is given
 proc rect {layer x0 y0 x1 y1 {net ""}} {
     box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
-    if {$net ne ""} {
-        label $net c $layer
-    }
+    if {$net ne ""} {label $net c $layer}
 }
 
 proc patch {layer x y half_x {half_y ""} {net ""}} {
@@ -39,22 +40,19 @@ proc patch {layer x y half_x {half_y ""} {net ""}} {
     rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}] $net
 }
 
-# a vertical wire at x, and a horizontal one at y that ends 0.16 beyond its outermost points to cover their vias
+# a vertical wire at x, and a horizontal one at y that ends reach beyond its outermost points to cover their vias
 proc riser {x y0 y1 {width 0.23} {layer metal1} {net ""}} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1 $net
 }
 
-proc track {y xs {width 0.3} {layer metal2} {net ""}} {
-    rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$y - $width / 2.0}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + $width / 2.0}] $net
+proc track {y xs {width 0.3} {layer metal2} {net ""} {reach 0.16}} {
+    rect $layer [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$y - $width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$y + $width / 2.0}] $net
 }
 
-# count values from start at step
 proc steps {start step count} {
     set values {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend values [expr {$start + $i * $step}]
-    }
+    for {set i 0} {$i < $count} {incr i} {lappend values [expr {$start + $i * $step}]}
     return $values
 }
 
@@ -73,7 +71,6 @@ proc via {level x y} {
     patch $cut $x $y $half
 }
 
-# li to metal1 contact
 proc mcon {x y} {
     patch locali $x $y 0.17
     patch metal1 $x $y 0.17
@@ -82,21 +79,16 @@ proc mcon {x y} {
 
 # substrate (ptap) or n-well (ntap) tap strip with its metal1
 proc tap {kind x0 y0 x1 y1} {
-    foreach layer [list [dict get {p psubdiff n nsubdiff} $kind] locali metal1] {
-        rect $layer $x0 $y0 $x1 $y1
-    }
+    foreach layer [list [dict get {p psubdiff n nsubdiff} $kind] locali metal1] {rect $layer $x0 $y0 $x1 $y1}
     set xc [expr {($x0 + $x1) / 2.0}]
     set yc [expr {($y0 + $y1) / 2.0}]
     set cut [list [expr {$x0 + 0.2}] [expr {$yc - 0.085}] [expr {$x1 - 0.2}] [expr {$yc + 0.085}]]
     if {$y1 - $y0 > $x1 - $x0} {
         set cut [list [expr {$xc - 0.085}] [expr {$y0 + 0.2}] [expr {$xc + 0.085}] [expr {$y1 - 0.2}]]
     }
-    foreach layer [list [dict get {p psubdiffcont n nsubdiffcont} $kind] mcon] {
-        rect $layer {*}$cut
-    }
+    foreach layer [list [dict get {p psubdiffcont n nsubdiffcont} $kind] mcon] {rect $layer {*}$cut}
 }
 
-# an instance's bounding box
 proc bounds {name} {
     select cell $name
     set values [box values]
@@ -136,9 +128,7 @@ proc mos_side {name model w l x y side args} {
     dict set device bar [dict get $device gate_$side]
     lassign [bounds $name] x0 y0 x1 y1
     set shift [expr {$side eq "low" ? 0 : [dict get $device height] - ($y1 - $y0)}]
-    foreach key {diff bar} {
-        dict set device $key [lmap value [dict get $device $key] {expr {$value - $shift}}]
-    }
+    foreach key {diff bar} {dict set device $key [lmap value [dict get $device $key] {expr {$value - $shift}}]}
     dict set device centres [lmap centre [dict get $device centres] {
         list [lindex $centre 0] [expr {[lindex $centre 1] - $shift}]
     }]
@@ -148,9 +138,7 @@ proc mos_side {name model w l x y side args} {
 # A vertical metal2 pin stub from (x, from), on a via of the given level if any, that ends on the cell's edge,
 # labelled there and recorded for the level above.
 proc edge_pin {cell net x from edge {level ""}} {
-    if {$level ne ""} {
-        via $level $x $from
-    }
+    if {$level ne ""} {via $level $x $from}
     rect metal2 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $edge
     set end [expr {$edge > $from ? $edge - 0.4 : $edge + 0.4}]
     tag $net metal2 [expr {$x - 0.2}] [expr {min($edge, $end)}] [expr {$x + 0.2}] [expr {max($edge, $end)}]

@@ -10,6 +10,8 @@ set ::wardref_nmos_kinds {
     M12 {14 RS PG xcore_N12X}
     MS1 {2 VSS VREF1 xvg1_SX}
     MS2 {2 VSS VREF2 xvg2_SX}
+    d 2
+    D 14
 }
 
 # track heights over each row's gate line (the sink row's VSS sources run up into the top tap)
@@ -19,9 +21,7 @@ set ::wardref_nmos_shields(sink) {-1.875 -3.675 -4.875 2.0 3.2}
 set ::wardref_nmos_shields(mirror) {-1.875 1.9 3.1 5.5}
 
 proc wardref_draw_nmos {} {
-    set cell wardref_nmos
-    load $cell
-    set ::wardref_pins($cell) {}
+    set cell [open_cell wardref_nmos]
 
     # Slots are 1.2 wider at the centre for the NG, VSS and PG risers. That alone would pull M11 and MS1 (six
     # units left, four right) 0.12 left of M12 and MS2, so 0.6 steps after slots 6 and 14 pull them back.
@@ -37,12 +37,8 @@ proc wardref_draw_nmos {} {
     set between(mirror) [list [lindex $tap_low 0] [lindex $tap_middle 1]]
 
     # side columns
-    foreach {net offset} {xcore_N11X -2.75 xvg1_SX -3.35 ACT_left -3.95} {
-        set column($net) [expr {$left_x + $offset}]
-    }
-    foreach {net offset} {RS 2.75 VSS 3.35 xcore_N12X 3.95 xvg2_SX 4.55 ACT_right 5.15} {
-        set column($net) [expr {$right_x + $offset}]
-    }
+    foreach net {xcore_N11X xvg1_SX ACT_left} x [steps [expr {$left_x - 2.75}] -0.6 3] {set column($net) $x}
+    foreach net {RS VSS xcore_N12X xvg2_SX ACT_right} x [steps [expr {$right_x + 2.75}] 0.6 5] {set column($net) $x}
 
     # matched rows
     foreach row $::wardref_nmos_rows {
@@ -51,18 +47,17 @@ proc wardref_draw_nmos {} {
         foreach x $slot_x entry $slots slot [steps 0 1 22] {
             set kind [string trimright $entry *]
             set unit [string match *\\* $entry]
-            if {$kind in {d D}} {
-                set w [expr {$kind eq "D" ? 14 : 2}]
+            lassign [dict get $::wardref_nmos_kinds $kind] w source unit_drain extension_drain
+            set drain [expr {$unit ? $unit_drain : $extension_drain}]
+            if {$source eq ""} {
                 set name DUMMY_[incr count(dummy)]
             } else {
-                lassign [dict get $::wardref_nmos_kinds $kind] w source unit_drain extension_drain
-                set drain [expr {$unit ? $unit_drain : $extension_drain}]
                 set name [expr {$unit ? "X$kind" : "X${kind}_EXT[expr {[incr count($kind)] - 1}]"}]
             }
             mos $name nfet_01v8 $w 4 [expr {$x - 2.29}] [expr {$y - $w / 2.0 - 0.44}] topc 0 viagate 0
 
             # dummies: gate, source and drain on VSS, strips run between the taps
-            if {$kind in {d D}} {
+            if {$source eq ""} {
                 set bar_y [expr {$y - $w / 2.0 - 0.275}]
                 mcon $x $bar_y
                 patch metal1 $x $bar_y 2.26 0.15
@@ -111,24 +106,20 @@ proc wardref_draw_nmos {} {
     }
 
     # NG, VSS and PG risers between the centre units
-    riser $ng_x [expr {$mirror_y - 1.435}] [expr {$jog_y + 0.16}] 0.32
     riser $vss_x [expr {$mirror_y - 2.035}] [expr {[lindex $tap_high 0] + 0.1}] 0.32
-    riser $pg_x [expr {$mirror_y + 0.2}] [expr {$jog_y + 0.16}] 0.32
-    tag NG metal1 [expr {$ng_x - 0.16}] [expr {$mirror_y + 2.0}] [expr {$ng_x + 0.16}] [expr {$mirror_y + 3.0}]
-    tag PG metal1 [expr {$pg_x - 0.16}] [expr {$mirror_y + 2.0}] [expr {$pg_x + 0.16}] [expr {$mirror_y + 3.0}]
     foreach role {sink mirror} {
         via 1 $ng_x [expr {$row_y($role) - 1.275}]
         lappend points($role,NG) $ng_x
-        foreach shield $::wardref_nmos_shields($role) {
-            via 1 $vss_x [expr {$row_y($role) + $shield}]
-        }
+        foreach shield $::wardref_nmos_shields($role) {via 1 $vss_x [expr {$row_y($role) + $shield}]}
     }
-    foreach {net riser_x pin_x side} [list NG $ng_x [expr {$centre_left + 1.0}] -1 PG $pg_x \
-        [expr {$centre_right - 1.0}] 1] {
+    foreach {net riser_x low pin_x} [list NG $ng_x -1.435 [expr {$centre_left + 0.96}] \
+        PG $pg_x 0.2 [expr {$centre_right - 0.96}]] {
+        riser $riser_x [expr {$mirror_y + $low}] [expr {$jog_y + 0.16}] 0.32
+        tag $net metal1 [expr {$riser_x - 0.16}] [expr {$mirror_y + 2.0}] [expr {$riser_x + 0.16}] \
+            [expr {$mirror_y + 3.0}]
         via 1 $riser_x $jog_y
-        rect metal2 [expr {$pin_x + 0.2 * $side}] [expr {$jog_y - 0.16}] [expr {$riser_x - 0.16 * $side}] \
-            [expr {$jog_y + 0.16}]
-        edge_pin $cell $net $pin_x $jog_y $height
+        track $jog_y [list $pin_x $riser_x] 0.32
+        edge_pin $cell $net [expr {$pin_x + ($net eq "NG" ? 0.04 : -0.04)}] $jog_y $height
     }
     edge_pin $cell VSS $vss_x [expr {$jog_y + 0.6}] $height 1
 
@@ -157,8 +148,7 @@ proc wardref_draw_nmos {} {
         mos $name nfet_01v8 $w 0.15 [expr {$x - 0.365}] [expr {$sink_y - 7.44}] topc 0
         via 1 $x $trunk_y
         set bridge_strip [expr {$x - 0.22 * $side}]
-        rect metal1 [expr {min($bridge_strip, $riser_x) - 0.16}] [expr {$sink_y - 6.6}] \
-            [expr {max($bridge_strip, $riser_x) + 0.16}] [expr {$sink_y - 6.3}]
+        track [expr {$sink_y - 6.45}] [list $bridge_strip $riser_x] 0.3 metal1
 
         # the extension strip also reaches down into the mirror row, stepping out around the gate contact
         set strip [expr {$x + 0.22 * $side}]
@@ -168,8 +158,7 @@ proc wardref_draw_nmos {} {
         via 1 $strip $sink_target
         lappend points(sink,$net) $strip
         set step [expr {$x + 0.43 * $side}]
-        rect metal1 [expr {min($strip, $step) - 0.13}] [expr {$sink_y - 7.0}] [expr {max($strip, $step) + 0.13}] \
-            [expr {$sink_y - 6.7}]
+        track [expr {$sink_y - 6.85}] [list $strip $step] 0.3 metal1 "" 0.13
         riser $step $mirror_target [expr {$sink_y - 6.7}] 0.26
         via 1 $step $mirror_target
         lappend points(mirror,$net) $step
@@ -195,7 +184,6 @@ proc wardref_draw_nmos {} {
     }
     riser $stack_x 2.14 29.31 0.17 locali
     riser [expr {$stack_x - 2.145}] 2.5 28.5
-    riser [expr {$stack_x + 2.145}] 2.5 31.5
     tag xcore_PCNX metal1 [expr {$stack_x - 2.26}] 10.0 [expr {$stack_x - 2.03}] 11.0
     tap p [expr {$stack_x + 2.6}] 2.0 [expr {$stack_x + 3.02}] 31.6
     rect metal1 [expr {$stack_x + 2.03}] 2.5 [expr {$stack_x + 2.6}] 31.5
@@ -217,36 +205,26 @@ proc wardref_draw_nmos {} {
         set y [expr {$row_y($role) + [dict get $::wardref_nmos_targets($role) $net]}]
         set xs [lsort -real -unique $points($key)]
         foreach x $xs {
-            if {$x < $left_x - 2.5 || $x > $right_x + 2.5} {
-                via 1 $x $y
-            }
+            if {$x < $left_x - 2.5 || $x > $right_x + 2.5} {via 1 $x $y}
         }
         track $y $xs 0.3 metal2 $net
     }
 
     # VSS shields over the whole row, tied to the dummy strips, three reaching on to the RS shield and the stack
-    set shield_end(mirror,-1.875) $column(VSS)
-    set shield_end(sink,-4.875) $column(VSS)
+    array set shield_end [list mirror,-1.875 $column(VSS) sink,-4.875 $column(VSS)]
     set shield_end(sink,-1.875) [expr {$stack_x + 2.145}]
     foreach role {sink mirror} {
         foreach shield $::wardref_nmos_shields($role) {
             set y [expr {$row_y($role) + $shield}]
             set ends $dummy_strips($role)
-            if {[info exists shield_end($role,$shield)]} {
-                lappend ends $shield_end($role,$shield)
-            }
-            foreach x $ends {
-                via 1 $x $y
-            }
+            if {[info exists shield_end($role,$shield)]} {lappend ends $shield_end($role,$shield)}
+            foreach x $ends {via 1 $x $y}
             track $y $ends 0.3 metal2 VSS
         }
     }
 
     # ACT: trunk under the sink row, left and right branches to the generator switches
-    foreach y [list $trunk_y $act_y] {
-        via 1 $column(ACT_left) $y
-        via 1 $column(ACT_right) $y
-    }
+    foreach y [list $trunk_y $act_y] {foreach side {left right} {via 1 $column(ACT_$side) $y}}
     track $trunk_y [list $column(ACT_left) $column(ACT_right)] 0.3 metal2 ACT
     track $act_y [list $column(ACT_left) $act_end(-1)] 0.3 metal2 ACT
     track $act_y [list $act_end(1) $column(ACT_right)] 0.3 metal2 ACT
@@ -270,9 +248,7 @@ proc wardref_draw_nmos {} {
 
 # R1, twelve segments turned to lie along x: from the bottom a dummy, R1A to R1J in series, a dummy
 proc wardref_draw_r1 {} {
-    set cell wardref_r1
-    load $cell
-    set ::wardref_pins($cell) {}
+    set cell [open_cell wardref_r1]
     lassign {0.2 1.3 66.9 12.1 0.83} left bottom width height pitch
     box [um $left] [um $bottom] [um $left] [um $bottom]
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 XR1 l 62.3 nx 12 guard 0
@@ -284,9 +260,7 @@ proc wardref_draw_r1 {} {
 
     # segment centres and the left edge of the strap column at each end
     set ends [dict create left [expr {$left + 0.03}] right [expr {$left + 66.43 - 0.6}]]
-    for {set k 0} {$k < 12} {incr k} {
-        set centre($k) [expr {$bottom + 0.175 + $pitch * $k}]
-    }
+    foreach k [steps 0 1 12] {set centre($k) [expr {$bottom + 0.175 + $pitch * $k}]}
     set tap_low {0.3 0.7}
     set tap_high [list [expr {$centre(11) + 0.775}] [expr {$centre(11) + 1.175}]]
 
@@ -307,16 +281,15 @@ proc wardref_draw_r1 {} {
         rect metal1 $x0 [lindex $tap_low 1] $x1 [expr {$centre(0) + 0.125}]
         rect metal1 $x0 [expr {$centre(11) - 0.125}] $x1 [lindex $tap_high 0]
     }
+    set vss_x [expr {$left + 33.23}]
     foreach strip [list $tap_low $tap_high] {
         tap p [expr {$left + 0.2}] [lindex $strip 0] [expr {$left + 66.26}] [lindex $strip 1]
+        via 1 $vss_x [expr {([lindex $strip 0] + [lindex $strip 1]) / 2.0}]
     }
 
     # pins: RS from R1A's left end, RT from the I-J strap, VSS from the taps, joined over the middle
     edge_pin $cell RS [expr {[dict get $ends left] + 0.3}] $centre(1) $height 1
     edge_pin $cell RT $strap_x(RT) $centre(9) $height 1
-    set vss_x [expr {$left + 33.23}]
-    via 1 $vss_x [expr {([lindex $tap_low 0] + [lindex $tap_low 1]) / 2.0}]
-    via 1 $vss_x [expr {([lindex $tap_high 0] + [lindex $tap_high 1]) / 2.0}]
     rect metal2 [expr {$vss_x - 0.2}] [expr {[lindex $tap_low 0] + 0.04}] [expr {$vss_x + 0.2}] $height
     edge_pin $cell VSS $vss_x [lindex $tap_high 1] $height
     set ::wardref_size($cell) [list $width $height]

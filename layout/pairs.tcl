@@ -4,9 +4,7 @@ proc level {targets net {skip 1}} {
 }
 
 proc wardref_draw_pair {index} {
-    set cell wardref_pair$index
-    load $cell
-    set ::wardref_pins($cell) {}
+    set cell [open_cell wardref_pair$index]
 
     # unit map, top row first: kind, gate contact side, metal2 tracks over the diffusion, devices from the left
     set map {
@@ -41,12 +39,13 @@ proc wardref_draw_pair {index} {
     set top_tap [list [expr {$top_diff + 0.62}] [expr {$top_diff + 0.96}]]
     set height [snap [expr {[lindex $top_tap 1] + 0.16}]]
 
-    # columns: DX, VSS and the DN pin left of the array, the VREF, VDD and FX pins right of it
+    # columns: DX, VSS and the DN pin left of the array, the VREF, VDD and FX pins right of it (VREF leaves
+    # downward and VDD upward in one column, so that VDD keeps away from FX)
     set left 1.68
     set right [expr {$left + $span}]
     set centre [expr {$left + $span / 2.0}]
     lassign [lmap offset {0.32 0.78 1.28} {expr {$left - $offset}}] dx_x vss_x dn_x
-    lassign [lmap offset {0.36 0.9 1.44} {expr {$right + $offset}}] vref_x vdd_x fx_x
+    lassign [lmap offset {0.36 0.36 1.44} {expr {$right + $offset}}] vref_x vdd_x fx_x
     set width [snap [expr {$right + 1.84}]]
 
     # substrate taps along the bottom and top edges
@@ -91,18 +90,12 @@ proc wardref_draw_pair {index} {
                 set strip_nets [list [dict get {D VSS F VREF} $kind] [dict get $drains [regsub {[0-9]+$} $name {}]]]
 
                 # F units alternate so that like nets face each other across every gap
-                if {$kind eq "F" && $slot % 2 == 0} {
-                    set strip_nets [lreverse $strip_nets]
-                }
+                if {$kind eq "F" && $slot % 2 == 0} {set strip_nets [lreverse $strip_nets]}
             }
-            if {$name eq "MD"} {
-                set diode_drain [lindex [dict get $device strips] 1]
-            }
+            if {$name eq "MD"} {set diode_drain [lindex [dict get $device strips] 1]}
             foreach strip_x [dict get $device strips] net $strip_nets {
                 foreach {target target_y layer} $targets {
-                    if {$target eq $net} {
-                        strip_to $strip_x [dict get $device diff] $target_y
-                    }
+                    if {$target eq $net} {strip_to $strip_x [dict get $device diff] $target_y}
                     if {$target eq $net && $layer eq "metal2"} {
                         via 1 $strip_x $target_y
                         dict lappend points [list $net $target_y] $strip_x
@@ -158,8 +151,9 @@ proc wardref_draw_pair {index} {
     }
     via 1 $dx_x $lower_dx
     via 1 $dx_x $upper_dx
+    # FX narrow, and VDD beside it, to keep the switched drain's load near the schematic's
     dict for {key xs} $points {
-        track [lindex $key 1] $xs 0.32
+        track [lindex $key 1] $xs [expr {[lindex $key 0] eq "FX" ? 0.16 : [lindex $key 0] eq "VDD" ? 0.2 : 0.32}]
     }
     riser $dx_x [expr {$lower_dx - 0.16}] [expr {$upper_dx + 0.16}] 0.32
     riser $vss_x [lindex $bottom_tap 0] [lindex $top_tap 1] 0.32

@@ -3,9 +3,7 @@
 proc pair_plan {y w n_low n_high {pitch 0.46}} {
     set low_tracks [steps [expr {$y + 0.605}] $pitch $n_low]
     set tap_low [expr {$y + 0.5 + $w + 0.27}]
-    if {$n_low > 0} {
-        set tap_low [expr {max($tap_low, [lindex $low_tracks end] + 0.3)}]
-    }
+    if {$n_low > 0} {set tap_low [expr {max($tap_low, [lindex $low_tracks end] + 0.3)}]}
     set tap_high [expr {$tap_low + 0.5}]
     set plan [dict create low $y low_tracks $low_tracks tap [list $tap_low $tap_high] top [expr {$tap_high + 0.45}]]
     if {$n_high > 0} {
@@ -56,9 +54,7 @@ proc pmos_row {entries w l x pitch y side tracks tap} {
 }
 
 proc wardref_draw_pmos {} {
-    set cell wardref_pmos
-    load $cell
-    set ::wardref_pins($cell) {}
+    set cell [open_cell wardref_pmos]
 
     # mirror unit map, top row first (capitals are the cross-quad units, x a dummy)
     set mirror_rows {
@@ -67,6 +63,7 @@ proc wardref_draw_pmos {} {
         {x c d b c D B a d a c x}
         {x d b c b A C d a c d x}
         {x a c a d b d b c b a x}
+        {x x x x x x x x x x x x}
     }
 
     # mirror tracks of each row from its gate bar outward, same order as the map
@@ -76,6 +73,7 @@ proc wardref_draw_pmos {} {
         {VDD xcore_PAX xcore_PBX xvg1_DAX xvg2_DAX xvg2_DA xcore_PB}
         {VDD xcore_PAX xcore_PBX xvg1_DAX xvg2_DAX xcore_PA xvg1_DA}
         {VDD xcore_PAX xcore_PBX xvg1_DAX xvg2_DAX}
+        {}
     }
 
     # bias unit map, top row first (E is the diode unit)
@@ -95,10 +93,11 @@ proc wardref_draw_pmos {} {
     lassign {0.8 0.35 35.15 35.65 0.4} bias_x pcx_x pc_x cascode_x array_x
     lassign {2.81 3.81 10.81 2.6 0.45} unit_height switch_height cascode_height band_y pin_y
     set array_right [expr {$array_x + 12 * $unit_pitch}]
-    lassign [lmap offset {0.4 1.0 1.5} {expr {$array_right + $offset}}] pg_x vdd_x switch_x
+    lassign [lmap offset {0.45 1.0 1.5} {expr {$array_right + $offset}}] pg_x vdd_x switch_x
     set width [snap [expr {$switch_x + 4 * $switch_pitch + 0.4}]]
     set band_top [expr {$band_y + $cascode_height}]
-    set array_y [expr {$band_top + $gate_gap}]
+    set channel_top [expr {$band_top + $gate_gap - 0.25}]
+    set array_y [expr {$band_top + 2 * $gate_gap + [dict get [pair_plan 0 2 0 0] top]}]
     set switch_y [expr {$band_top - $switch_height}]
     set follower_y [expr {$switch_y - $gate_gap - $switch_height}]
     set pins {}
@@ -123,7 +122,7 @@ proc wardref_draw_pmos {} {
     mcon $pc_x $pc_y
 
     # unit drain channel over the cascodes
-    set channel_y [steps [expr {$array_y - 0.25}] -0.46 5]
+    set channel_y [steps $channel_top -0.46 5]
     set channel [concat {*}[lmap net {VDD xcore_PA xcore_PB xvg1_DA xvg2_DA} y $channel_y {list $net $y}]]
     foreach {letter suffix source extension drain} $groups device $cascode_devices switch $switch_devices {
         lassign [dict get $switch strips] unit_x extension_x
@@ -137,8 +136,7 @@ proc wardref_draw_pmos {} {
                 strip_to $strip_x [dict get $device diff] $source_y
                 via 1 $strip_x $source_y
             } else {
-                riser $strip_x [expr {$pin_y - 0.15}] \
-                    [expr {$drain eq "PG" ? $array_y + 0.2 : [lindex [dict get $device diff] 1]}]
+                riser $strip_x [expr {$pin_y - 0.15}] [lindex [dict get $device diff] 1]
             }
         }
         track $source_y [list $first $unit_x]
@@ -171,18 +169,21 @@ proc wardref_draw_pmos {} {
     track $jumper_y [list $vdd_x $source_x]
     via 1 $vdd_x $jumper_y
 
-    # The upper pair of mirror rows is the mirror image of the lower pair, so that both have the same row spacing.
-    set plan [pair_plan $array_y 2 [llength [lindex $mirror_tracks end]] [llength [lindex $mirror_tracks end-1]]]
+    # The upper pair of mirror rows is the mirror image of the lower pair, so that both have the same row spacing,
+    # and the dummy rows at the top and bottom are mirror images too.
+    set plan [pair_plan $array_y 2 [llength [lindex $mirror_tracks end-1]] [llength [lindex $mirror_tracks end-2]]]
     dict with plan {}
     set centre [expr {$top + $gate_gap / 2.0}]
     set upper_tap [lreverse [lmap y $tap {expr {2 * $centre - $y}}]]
     set guard [pair_plan [expr {2 * $centre - $array_y + $gate_gap}] 2 0 0]
+    set bottom_tap [lreverse [lmap y [dict get $guard tap] {expr {2 * $centre - $y}}]]
     set row_plan [list [list low [dict get $guard low] {} [dict get $guard tap]] \
         [list high [expr {2 * $centre - $low - $unit_height}] [lmap y $low_tracks {expr {2 * $centre - $y}}] \
             $upper_tap] \
         [list low [expr {2 * $centre - $high - $unit_height}] [lmap y $high_tracks {expr {2 * $centre - $y}}] \
             $upper_tap] \
-        [list high $high $high_tracks $tap] [list low $low $low_tracks $tap]]
+        [list high $high $high_tracks $tap] [list low $low $low_tracks $tap] \
+        [list high [expr {$array_y - $gate_gap - $unit_height}] {} $bottom_tap]]
 
     set dummies -1
     foreach cells $mirror_rows nets $mirror_tracks row $row_plan {
@@ -211,19 +212,18 @@ proc wardref_draw_pmos {} {
             via 1 $end [dict get $tracks $net]
             track [dict get $tracks $net] [list {*}$strips $end]
         }
-        if {[llength $nets] > 0} {
-            lappend straps [dict get [lindex $devices 1] bar]
-        }
+        if {[llength $nets] > 0} {lappend straps [dict get [lindex $devices 1] bar]}
         tap n $array_x [lindex $tap 0] $array_right [lindex $tap 1]
     }
 
-    # mirror gate straps and PG riser
+    # mirror gate straps, PG riser down to its pin
     set strap_x [expr {$array_x + $unit_pitch + 0.49}]
     lassign $straps top_strap upper_strap lower_strap bottom_strap
     foreach {from to} [list $top_strap $top_strap $lower_strap $upper_strap $bottom_strap $bottom_strap] {
         rect metal1 $strap_x [lindex $from 0] [expr {$pg_x + 0.15}] [lindex $to 1]
     }
-    riser $pg_x [lindex $bottom_strap 0] [lindex $top_strap 1] 0.3 metal1 PG
+    riser $pg_x [expr {$pin_y - 0.15}] [lindex $top_strap 1] 0.3 metal1 PG
+    lappend pins PG $pg_x
 
     # switch strips up to the highest track of their nets
     foreach {letter suffix unit extension drain} $groups device $switch_devices {
@@ -283,11 +283,11 @@ proc wardref_draw_pmos {} {
     riser $spine [expr {[lindex [dict get [lindex $bias_plans 0] tap] 0] + 0.08}] \
         [expr {[lindex [dict get [lindex $bias_plans end] tap] 1] - 0.08}] 0.34
 
-    # top bias tap to the supply track
+    # top bias tap to the supply track and the bottom dummy tap
     set supply_y [dict get $channel VDD]
     track $supply_y [list [expr {$bias_x + 0.5}] $vdd_x]
     for {set x [expr {$bias_x + 0.5}]} {$x < $bias_x + 2 * $bias_pitch} {set x [expr {$x + 8.0}]} {
-        riser $x [lindex [dict get [lindex $bias_plans end] tap] 1] [expr {$supply_y + 0.16}] 0.32
+        riser $x [lindex [dict get [lindex $bias_plans end] tap] 1] [expr {[lindex $bottom_tap 0] + 0.1}] 0.32
         via 1 $x $supply_y
     }
 
@@ -313,9 +313,7 @@ proc wardref_draw_pmos {} {
     lappend pins VSS $vss_x
 
     # pins, the switched ones right of VDD
-    foreach {net x} [list {*}$pins {*}$switched ACTB $actb_x] {
-        edge_pin $cell $net $x $pin_y 0 1
-    }
+    foreach {net x} [list {*}$pins {*}$switched ACTB $actb_x] {edge_pin $cell $net $x $pin_y 0 1}
 
     # n-well over every pfet
     set height [snap [expr {$guard_high + 0.2}]]

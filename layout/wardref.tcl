@@ -5,9 +5,7 @@ set here [file dirname [info script]]
 foreach {part calls} {draw {} pmos {wardref_draw_pmos} pairs {{wardref_draw_pair 1} {wardref_draw_pair 2}}
         nmos {wardref_draw_nmos wardref_draw_r1} control {wardref_draw_control}} {
     source [file join $here $part.tcl]
-    foreach call $calls {
-        {*}$call
-    }
+    foreach call $calls {{*}$call}
 }
 
 # Floorplan rows from the bottom (cell, instance, x). The pairs put VREF1 and xvg2_DN straight over their pins,
@@ -24,7 +22,7 @@ set rows {
 set channels {
     {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
     {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}
-    {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD xvg1_FX xvg2_FX ACTB VDD}
+    {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD xvg2_FX xvg1_FX ACTB VDD}
 }
 set pitch 0.8
 
@@ -56,9 +54,7 @@ proc tracks {channel net} {
     set found [lmap index [lsearch -all -exact [lindex $::channels $channel] $net] {
         expr {[lindex $::channel_y $channel] + 0.6 + $index * $::pitch}
     }]
-    if {$found eq ""} {
-        error "no $net track in channel $channel"
-    }
+    if {$found eq ""} {error "no $net track in channel $channel"}
     return $found
 }
 
@@ -66,9 +62,7 @@ proc tracks {channel net} {
 proc attach {channel net x y} {
     set heights [tracks $channel $net]
     set above [expr {$y > [lindex $heights 0]}]
-    if {$net ni {VSS VDD}} {
-        set heights [lindex $heights [expr {$above ? "end" : 0}]]
-    }
+    if {$net ni {VSS VDD}} {set heights [lindex $heights [expr {$above ? "end" : 0}]]}
     vertical $net $x $y [lindex $heights [expr {$above ? 0 : "end"}]]
     lappend ::vias {*}[lmap height $heights {list $x $height}]
     dict lappend ::span $channel,$net $x
@@ -111,9 +105,7 @@ set height $y
 
 # pins and risers to their tracks
 lassign {} ::vias ::span
-foreach pin $pins {
-    attach {*}$pin
-}
+foreach pin $pins {attach {*}$pin}
 foreach {net x low high} $risers {
     set from [lindex [tracks $low $net] end]
     set to [lindex [tracks $high $net] 0]
@@ -178,9 +170,7 @@ foreach channel {0 1 2} {
         }
     }
 }
-foreach point $::vias {
-    via 1 {*}$point
-}
+foreach point $::vias {via 1 {*}$point}
 
 # ports on the cell's edges
 foreach {net channel index x} [list VREF1 1 0 0 VSS 1 0 0 VREF2 1 0 [expr {$width - 0.4}] VDD 2 end \

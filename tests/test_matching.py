@@ -69,6 +69,41 @@ def test_a_missing_unit_fails_the_count():
     assert not _results(_devices(rows))["units"]
 
 
+# the mirror in its n-well, one character a device: a, b, c, d the extensions of MPA, MPB, MPD1 and MPD2, capitals
+# their units, x a dummy
+MIRROR_MAP = ["xxxxxxxxxxxx",
+              "xbadacacbdbx",
+              "xcdbcDBadacx",
+              "xdbcbACdacdx",
+              "xacadbdbcbax",
+              "xxxxxxxxxxxx"]
+
+
+def _mirror(rows):
+    drains = {"a": "xcore_PA", "b": "xcore_PB", "c": "xvg1_DA", "d": "xvg2_DA"}
+    devices = []
+    for row, line in enumerate(rows):
+        for slot, kind in enumerate(line):
+            point = ((slot - 5.5) * 4.85, (2.5 - row) * 3.8)
+            if kind == "x":
+                nets = ("VDD", "VDD", "VDD", "VDD")
+            else:
+                drain = drains[kind.lower()] + ("" if kind.isupper() else "X")
+                nets = ("PG", "VDD", drain, "VDD")
+            devices.append(Device("pfet_01v8", 2.0, 4.0, nets, point, point))
+    return devices
+
+
+def test_a_mirror_between_dummy_rows_passes():
+    assert all(_results(_mirror(MIRROR_MAP)).values())
+
+
+def test_a_mirror_row_facing_the_well_without_dummies_fails():
+    results = _results(_mirror(MIRROR_MAP[:-1]))
+    assert not results["well dummies"]
+    assert results["dummies"] and results["active centroids"]
+
+
 def test_pitches_take_the_widest_row_spacing():
     assert matching.pitches([(0, 0), (3, 0), (0, 4), (5, 4), (0, 9)]) == (5, 5)
 
@@ -123,4 +158,4 @@ def test_the_drawn_reference_is_matched_and_lists_the_schematic_devices():
                           "--schematic", str(SCHEMATIC)], capture_output=True, text=True, cwd=ROOT, timeout=600)
     print(run.stdout, run.stderr)
     assert run.returncode == 0
-    assert run.stdout.count("pass ") == 17
+    assert run.stdout.count("pass ") == 18

@@ -200,7 +200,8 @@ def pitches(centres):
 
 
 def check_group(group, members, devices):
-    """[(check, passed, text)] for one group: unit counts, active centroids, sleep units, dummies at row ends."""
+    """[(check, passed, text)] for one group: unit counts, active centroids, sleep units, dummies at row ends and, in a
+    well, dummy rows above and below."""
     results = []
     counts = {name: len(units) for name, units in members.items()}
     units_ok = all(count == UNITS for count in counts.values()) and all(
@@ -238,6 +239,21 @@ def check_group(group, members, devices):
             if nearest is None or not nearest.shorted:
                 ends.append(f"row at y {y:.3f} has no dummy at its {side} end")
     results.append((f"{group}: dummies", not ends, "; ".join(ends) or "every row ends in dummies"))
+
+    # in an n-well, a row of dummies also stands between the outer matched rows and the well edge
+    if any(model.startswith("pfet") for model in models):
+        rows = _rows(everything)
+        faced = []
+        for side, row in (("below", rows[0]), ("above", rows[-1])):
+            low, high, y = row[0][0], row[-1][0], row[0][1]
+            beyond = [d for d in devices if d.is_mos and d.model in models and d.centre
+                      and low - SLACK_UM <= d.centre[0] <= high + SLACK_UM
+                      and (d.centre[1] < y - ROW_UM if side == "below" else d.centre[1] > y + ROW_UM)]
+            nearest = min((abs(d.centre[1] - y) for d in beyond), default=None)
+            facing = [d for d in beyond if nearest is not None and abs(abs(d.centre[1] - y) - nearest) <= ROW_UM]
+            if not facing or not all(d.shorted for d in facing):
+                faced.append(f"no dummy row {side} the row at y {y:.3f}")
+        results.append((f"{group}: well dummies", not faced, "; ".join(faced) or "dummy rows above and below"))
     return results
 
 
