@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SAMPLES ?= 300
 
-.PHONY: all netlists layout test antenna matching check signoff function bench sweep-temp montecarlo record record-schematic crossings \
+.PHONY: all netlists layout test antenna matching check signoff function bench sweep-temp montecarlo record record-layout record-schematic crossings \
 	design-failures model-fault release datasheet clean
 
 all: netlists layout
@@ -107,8 +107,17 @@ record: netlists layout
 	  for log in build/signoff/wardref/spec/function/*/post.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
 	    echo; sed 's/^/    /' $$log; done; echo; echo "The model bench's own figures, by corner and range:"; \
 	  for log in build/signoff/wardref/spec/model/*/command.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
-	    echo; grep -E '^[a-z0-9_]+ = ' $$log | grep -v '^op_' | sed 's/^/    /'; done; } > runs/corners.md; \
+	    echo; grep -E '^[a-z0-9_]+ = ' $$log | grep -v '^op_' | sed 's/^/    /'; done; echo; \
+	  echo "The planted faults, each with the row that caught it:"; echo; \
+	  python3 -c "import json; [print('-', item['name'] + ':', item['text'].split('; see ')[0]) for item in \
+	    json.load(open('build/signoff/wardref/report.json'))['checks']['faults']['items']]"; } > runs/corners.md; \
 	cat runs/signoff_run.txt; exit $$status
+
+# the drawn cell's own run: DRC, LVS, the LEF, the area goal and the drawn function row
+record-layout: netlists layout
+	@mkdir -p runs
+	@signoff run signoff/wardref_layout.toml > runs/signoff_layout_run.txt 2>&1; status=$$?; \
+	cat runs/signoff_layout_run.txt; exit $$status
 
 record-schematic: netlists layout
 	@mkdir -p runs

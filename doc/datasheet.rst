@@ -7,8 +7,8 @@ nfet_01v8 diode D from a mirrored copy of the core current and follows its gate 
 follower F, so each output is the threshold difference of the two device types plus a PTAT term set by their
 current-density ratio. VREF1 serves a wake-up comparator. VREF2 has its own 10.9 pF MIM filter and serves an
 acquisition ADC, so comparator kickback stays off the ADC reference. MODE selects a sleep range of about 15 nA a
-branch or an active range at ten times that, with every current density kept, so both outputs stay put. There is
-no trim.
+branch or an active range at ten times that, with every current density kept, so the nominal circuit's outputs do
+not move between the ranges (each part steps by its own mismatch, see Range change). There is no trim.
 
 Every figure here names its run. Figures of the extracted layout (Magic, capacitance only) come from the whole
 sign-off run that ``make record`` makes (runs/signoff_run.txt and runs/corners.md). Figures of the schematic, with
@@ -63,22 +63,24 @@ Operating conditions
      - the ADC's sampled capacitance (a 22 um by 22 um MIM capacitor in the testbenches)
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, high R and C), ff_hot (ff, 1.95 V, 70 C, low R and
-C) and ss_cold_low_rc (ss, 1.5 V, 0 C, low R and C). Every bench that sweeps temperature runs from 0 to 70 C at
-the corner's supply.
+C) and ss_cold_low_rc (ss, 0 C, low R and C). Every row but the supply current's (1.8 V, 27 C) and the
+typical-corner rows runs at 1.5, 1.8 and 1.95 V at each corner, and every bench that sweeps temperature runs from
+0 to 70 C.
 
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are taken over the four corners and typical is the tt value. The range column gives the range
-the figure was measured in, and "both" a figure of the range change itself. The table is written by
-doc/datasheet_table.py from the run folders of ``make record`` (extracted), ``make record-schematic``
-(schematic) and ``make montecarlo`` (mismatch, runs/montecarlo_tt.txt and runs/montecarlo_samples.csv). The
-bench column names the bench of signoff/wardref.toml that printed each figure.
+Minimum and maximum are taken over the four corners and the three supplies, and typical is the tt value at 1.8 V.
+The range column gives the range the figure was measured in, and "both" a figure of the range change itself. The
+table is written by doc/datasheet_table.py from the run folders of ``make record`` (extracted),
+``make record-schematic`` (schematic) and ``make montecarlo`` (mismatch, runs/montecarlo_tt.txt and
+runs/montecarlo_samples.csv). The bench column names the bench of signoff/wardref.toml that printed each figure.
 
 .. include:: datasheet_table.rst
 
-The layout is 675.8 um by 98.2 um, 65,434 um2 (signoff/wardref_layout.toml, runs/signoff_run.txt). Its DRC is
-clean in both decks and it matches its schematic.
+The layout is 128.8 um by 137.5 um, 17,716 um2 (the area goal of signoff/wardref_layout.toml,
+runs/signoff_layout_run.txt). Its DRC is clean in both decks, it matches its schematic, its LEF abstract is true to
+it, and Magic's antenna check with the kit's rules finds no violation (``make antenna``).
 
 Output voltage against temperature
 ----------------------------------
@@ -86,17 +88,17 @@ Output voltage against temperature
 .. image:: datasheet_vref_temperature.png
 
 ngspice gives the res_xhigh_po body no temperature coefficient, so the drift bench runs the extracted netlist twice,
-as ngspice simulates R1 and with the model card's tc1 and tc2 put back on every R1 segment, and the judged drift
-is the larger of the two. With R1's coefficient the core current falls faster with temperature, which tilts both
-outputs upwards. The judged drift is at most 94 ppm/C at the corners (runs/corners.md) and at most 107 ppm/C at
-every corner and at 1.5, 1.8 and 1.95 V (ss_cold_low_rc at 1.95 V, runs/sweep_temp.txt, ``make sweep-temp``,
-extracted). The model's drift stands beside the transistors' in the table and follows it within the model's
-error. VREF2 follows VREF1 within a microvolt at every point, so only VREF1 is drawn.
+as ngspice simulates R1 and with the model card's tc1 and tc2 put back on every R1 segment, and the judged drift is
+the larger of the two. With R1's coefficient the core current falls faster with temperature, which tilts both
+outputs upwards. The judged drift is at most 108 ppm/C at every corner and at 1.5, 1.8 and 1.95 V (ss_cold_low_rc at
+1.95 V, sleep, runs/corners.md, extracted). The model's drift stands beside the transistors' in the table and
+follows it within the model's error. VREF2 follows VREF1 within a microvolt at every point, so only VREF1 is drawn.
 
 .. image:: datasheet_idd_temperature.png
 
-The supply current rises with temperature, from 83 nA at ss_cold to 166 nA at ff_hot in the sleep range and ten
-times that in the active range (drift bench, extracted, ``make record``).
+With R1's coefficient put back, as silicon would give it, the supply current over 0 to 70 C and 1.5 to 1.95 V
+runs from 79 nA (ss_cold, 1.5 V) to 182 nA (ff_hot, 1.95 V) in the sleep range and from 788 to 1624 nA in the
+active range (drift bench, the run with R1's coefficient, extracted, ``make record``).
 
 Start-up
 --------
@@ -104,24 +106,26 @@ Start-up
 .. image:: datasheet_startup.png
 
 C0 pulls PG and PC low as the supply rises, and MR releases them once NG conducts. Both outputs are within 1 % of
-their final value 75 us after the supply ramp at worst (ss_cold, startup bench, extracted, runs/corners.md).
+their final value 71 us after the supply ramp at worst (ss_cold at 1.5 V, startup bench, extracted,
+runs/corners.md).
 
 Range change
 ------------
 
 .. image:: datasheet_mode_edges.png
 
-Each range change connects or disconnects the nine extensions of every device by their drains, so the switched
-drain nodes share their charge with the outputs. VREF1 departs by up to 77 mV after the edge to the active range
-and 60 mV after the return to sleep, and VREF2, behind Cf, by up to 12 mV (function bench, extracted,
-runs/corners.md). Both outputs are back within 1 % at most 124 us after either edge (ss_cold, the same run), so the wake-up comparator must ignore VREF1
-for 250 us after a range change (doc/mode_edge_excursion.rst).
+Each range change connects or disconnects the nine extensions of every device by their drains, so the switched drain
+nodes share their charge with the outputs. At tt VREF1 departs by 38 mV after the edge to the active range and 58 mV
+after the return to sleep, and VREF2, behind Cf, by 3 and 5 mV (function bench, extracted, runs/corners.md). Both
+outputs are back within 1 % at most 132 us after either edge (ss_cold, 1.95 V, the same run), so the wake-up
+comparator must ignore VREF1 for 250 us after a range change (doc/mode_edge_excursion.rst).
 
-On the nominal circuit the outputs differ between the ranges by at most 0.014 mV (row range_step, extracted,
-runs/corners.md). Mismatch gives each part its
-own difference, because the sleep range runs on one unit of each device and the active range on ten. Over 300
-samples at tt the active range's output less the sleep range's has a sigma of 2.7 mV for VREF1 and 2.6 mV for
-VREF2, and 8.8 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv).
+On the nominal circuit the outputs differ between the ranges by at most 0.030 mV (row range_step_nominal,
+extracted, runs/corners.md). Mismatch gives each part its own difference, because the sleep range runs on one unit
+of each device and the active range on ten, so a part's outputs do not stay within that figure. Over 300 samples
+at tt the active range's output less the sleep range's has a sigma of 2.76 mV for VREF1 and 2.65 mV for VREF2,
+and 7.6 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv), about as wide as the sleep
+range's own spread.
 
 .. image:: datasheet_mismatch.png
 
@@ -132,16 +136,16 @@ Supply rejection and noise
 
 .. image:: datasheet_noise.png
 
-The noise bench runs .noise in the active range. The res_xhigh_po body makes no noise in ngspice, so the judged
-run adds each segment's thermal noise through a noiseless copy (wardref/noise.py), and the figure without it is
-printed beside it. R1 gives about 8 nV/rtHz of the 193 nV/rtHz at tt (noise bench, extracted, the table
-above). The spot noise is flicker noise of the
-subthreshold devices for the most part, which the active range's tenfold area lowers.
+The noise bench runs .noise in the active range. The res_xhigh_po body makes no noise in ngspice, so the judged run
+adds each segment's thermal noise through a noiseless copy (wardref/noise.py), and the figure without it is printed
+beside it. R1 gives about 8 nV/rtHz of the 193 nV/rtHz at tt (noise bench, extracted, the table above); the largest
+is 199 nV/rtHz at ff_hot and 1.5 V. The spot noise is flicker noise of the subthreshold devices for the most part,
+which the active range's tenfold area lowers.
 
 The model's spot noise follows from the fitted transconductances and from the drain-current noise of one unit of
-each kind, which the model bench measures at the model's own currents. The model gives 199 nV/rtHz at tt against
-193 from .noise on the extracted layout (model bench, runs/corners.md), and R1's share as 4.9 nV/rtHz against 7.7, because that share depends on the small difference of D's and
-F's slopes.
+each kind, which the model bench measures at the model's own currents. The model gives 199 nV/rtHz at tt against 193
+from .noise on the extracted layout (model bench, runs/corners.md), and R1's share as 4.9 nV/rtHz against 7.6,
+because that share depends on the small difference of D's and F's slopes.
 
 The model
 ---------
@@ -203,21 +207,26 @@ runs/corners.md):
      - -2470
      - ppm/C
 
-The model follows both outputs within 0.085 mV over 0 to 70 C at every corner in both ranges, and within 0.078 mV
-with R1's coefficient applied in both the model and the transistors (the table, and runs/model_fault.txt). The
-first-order form (VGS,D - VGS,F at VSB = 0) / (1 + beta), with beta the tangent at 0.12 V, would overstate VREF by
-about 0.7 mV (constant_beta_shift_mv in runs/model_fault.txt), which is why the model solves F's threshold at VSB =
-VREF.
+The model follows both outputs within 0.104 mV over 0 to 70 C at every corner and supply in both ranges, and within
+0.110 mV with R1's coefficient applied in both the model and the transistors. Its box drift follows the transistors'
+within 8.9 ppm/C (row model_shape, ss_cold at 1.5 V in the sleep range, with R1's coefficient; the table and
+runs/corners.md). The first-order form (VGS,D - VGS,F at VSB = 0) / (1 + beta), with beta the tangent at 0.12 V,
+would overstate VREF by about 0.7 mV (constant_beta_shift_mv in runs/model_fault.txt), which is why the model solves
+F's threshold at VSB = VREF.
 
 .. image:: datasheet_model.png
 
 The planted follower slip (tests/faults/follower_widened.patch) widens every F unit from 3.25 to 3.5 um in the
-schematic and the layout. It raises both outputs by about 2.8 mV, and the model, which keeps 3.25 um, then misses
-them by 2.75 to 2.91 mV at every corner (runs/model_fault.txt), so the model row fails on it.
+schematic and the layout. It raises both outputs by 2.7 to 3.0 mV, and the model, which keeps 3.25 um, then misses
+them at every corner (runs/model_fault.txt), so the model row fails on it. A model that holds D's slope factor at
+its 27 C value (tests/faults/diode_slope_constant.patch) misses the drift by 80 to 110 ppm/C, which the model_shape
+row catches (the planted faults at the end of runs/corners.md).
 
 What was not run
 ----------------
 
-Mismatch ran on the extracted layout at tt only, as the specification asks, and not on the schematic. Noise ran in
-the active range only. The model's noise leaves out the cascodes, the range switches and the start-up devices.
-The drift with R1's coefficient rests on the kit's model card, because ngspice drops that coefficient.
+Mismatch ran at tt only, as the specification asks: 300 samples on the extracted layout (``make montecarlo``), and
+the sign-off rows' 30 samples on both the extracted layout (``make record``) and the schematic (``make
+record-schematic``). Noise ran in the active range only. The model's noise leaves out the cascodes, the range
+switches and the start-up devices. The drift with R1's coefficient rests on the kit's model card, because ngspice
+drops that coefficient.

@@ -239,67 +239,100 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
      - Row model_r1tc of signoff/wardref.toml (at most 1 mV, worst 0.078 mV); tests/test_model.py checks the
        coefficient's sign and its 25 C reference.
    * - 19
-     - On the first drawing VREF1 rose to 0.2025 V after the sleep-to-active edge at tt, outside its window, and 63 of its 76 mV excursion was drawn coupling from full-length tracks of N11X, SX1 and FX beside it.
+     - On the first drawing VREF1 rose to 0.2025 V after the sleep-to-active edge at tt, outside its window, and 63
+       of its 76 mV excursion was drawn coupling from full-length tracks of N11X, SX1 and FX beside it.
      - serious
-     - The second drawing runs every track over its own devices only, puts a VSS track on each side of VREF1, VREF2 and both D nodes, and keeps every switched net off the quiet ones (layout/wardref.tcl and the group scripts).
-     - The function bench's excursion figures at tt on the extracted layout and on the schematic (runs/corners.md, runs/schematic.md, doc/mode_edge_excursion.rst).
+     - The second drawing runs every track over its own devices only, puts a VSS track on each side of VREF1, VREF2
+       and both D nodes, and keeps every switched net off the quiet ones (layout/wardref.tcl and the group
+       scripts).
+     - The function bench's excursion figures at tt on the extracted layout and on the schematic (runs/corners.md,
+       runs/schematic_run.txt, doc/mode_edge_excursion.rst), within 4.8 and 4.9 mV of each other after the FX tracks
+       were narrowed and kept off VDD (runs/excursion_attempts.md).
    * - 20
-     - A kick on VREF1 reached VREF2 at -48 dB on the first drawing, against -68 to -71 dB on the schematic, through tracks of generator 1 beside VREF2 and DN2.
+     - A kick on VREF1 reached VREF2 at -48 dB on the first drawing, against -68 to -71 dB on the schematic,
+       through tracks of generator 1 beside VREF2 and DN2.
      - serious
-     - Generator 1 and generator 2 are separate cells with VSS between their nets, and VREF2 runs from its own pair to Cf with VSS tracks on each side.
-     - Row kickback of signoff/wardref.toml (benches/kickback.sp, at most -66 dB at every corner and supply, extracted).
+     - Generator 1 and generator 2 are separate cells with VSS between their nets, and VREF2 runs from its own pair
+       to Cf with VSS tracks on each side.
+     - Row kickback of signoff/wardref.toml (benches/kickback.sp, at most -66 dB at every corner and supply,
+       extracted).
    * - 21
      - The 520 um MODE track reached only gates, with a metal3 antenna ratio of 3,910 against 400.
      - serious
-     - MODE enters at the cell's right edge, where the range buffer sits, so its gate wire is a few microns long and needs no diode.
-     - ``make antenna`` inside ``make check`` (Magic's check with the kit's rules), its planted fault tests/faults/mode_long_wire.patch, and the 'tool:' row in signoff/pending.
+     - MODE enters at the cell's right edge, where the range buffer sits, so its gate wire is a few microns long
+       and needs no diode.
+     - ``make antenna`` inside ``make check`` (Magic's check with the kit's rules), its planted fault
+       tests/faults/mode_long_wire.patch, and the 'tool:' row in signoff/pending.
    * - 22
-     - No matching group was common-centroid: the mirror's centroids lay 10 um apart, M12 sat 59 um from M11, and D and F lay in separate rows.
+     - No matching group was common-centroid: the mirror's centroids lay 10 um apart, M12 sat 59 um from M11, and D
+       and F lay in separate rows.
      - serious
-     - Each group is an array whose unit map makes every device's ten units share one centroid, with the units adjacent at the centre (a cross-quad for the mirror and the NMOS array), dummies at every row's ends and one lvt block over the F row.
-     - tests/test_matching.py reads Magic's extraction of the drawn cell and checks centroids within 0.1 um, the sleep units within one pitch and the dummies; the planted fault tests/faults/mirror_units_swapped.patch must fail it.
+     - Each group is an array whose unit map makes every device's ten units share one centroid, with the units
+       adjacent at the centre (a cross-quad for the mirror and the NMOS array), dummies at every row's ends, a
+       dummy row above and below the mirror in its n-well, and one lvt block over the F row.
+     - tests/test_matching.py reads Magic's extraction of the drawn cell and checks centroids within 0.1 um, the
+       sleep units within one pitch, the dummies at the row ends and the mirror's dummy rows; the planted fault
+       tests/faults/mirror_units_swapped.patch must fail it.
    * - 23
-     - Each corner was judged at one supply, and the drift at ss_cold_low_rc was 94 ppm/C at 1.5 V but 106.7 ppm/C at 1.95 V.
+     - Each corner was judged at one supply, and the drift at ss_cold_low_rc was 94 ppm/C at 1.5 V but 106.7 ppm/C
+       at 1.95 V.
      - serious
-     - Every locked row runs at 1.5, 1.8 and 1.95 V at each corner but the supply current's, and the project's own rows do the same.
+     - Every locked row runs at 1.5, 1.8 and 1.95 V at each corner but the supply current's, and the project's own
+       rows do the same.
      - The `at` of every row in signoff/wardref.limits.toml and signoff/wardref.toml; runs/corners.md.
    * - 24
-     - The range step row read 0.014 mV on the nominal circuit, while over the mismatch samples the step has a sigma of 2.7 mV.
+     - The range step row read 0.014 mV on the nominal circuit, while over the mismatch samples the step has a
+       sigma of 2.7 mV.
      - serious
-     - The row is named range_step_nominal, and the README and datasheet give the step's sigma over the mismatch samples beside it.
+     - The row is named range_step_nominal, and the README and datasheet give the step's sigma over the mismatch
+       samples beside it.
      - Row range_step_nominal and its fault tests/faults/minimum_pfet_switches.patch; runs/montecarlo_tt.txt.
    * - 25
-     - A model with no temperature behaviour at all met err_mv, because the output moves by under a millivolt over 0 to 70 C.
+     - A model with no temperature behaviour at all met err_mv, because the output moves by under a millivolt over
+       0 to 70 C.
      - serious
-     - The model bench prints the model's box drift less the transistors' for each output, with and without R1's coefficient.
-     - Row model_shape (at most 10 ppm/C) and the model-side fault tests/faults/diode_slope_constant.patch, which must fail it.
+     - The model bench prints the model's box drift less the transistors' for each output, with and without R1's
+       coefficient.
+     - Row model_shape (at most 10 ppm/C) and the model-side fault tests/faults/diode_slope_constant.patch, which
+       must fail it.
    * - 26
-     - The first drawing was 65,434 um2 against its 20,000 um2 budget, with a channel and empty row space taking 63 % of it.
+     - The first drawing was 65,434 um2 against its 20,000 um2 budget, with a channel and empty row space taking 63
+       % of it.
      - moderate
-     - The groups are stacked in rows with short channels between them, and Cf lies over the PMOS array and the pairs.
+     - The groups are stacked in rows with short channels between them, and Cf lies over the PMOS array and the
+       pairs.
      - The goal on wardref.area_um2 in signoff/wardref_layout.toml.
    * - 27
-     - The datasheet drew the supply current without R1's coefficient, stated mismatch in two ways, the lvt implant was 24 islands, and the README's size differed from the GDS.
+     - The datasheet drew the supply current without R1's coefficient, stated mismatch in two ways, the lvt implant
+       was 24 islands, and the README's size differed from the GDS.
      - minor
-     - The supply current is drawn from the run with R1's coefficient, mismatch is stated once as run on the extracted layout, one lvtn block covers each F row, and every size is the one that signoff measures.
+     - The supply current is drawn from the run with R1's coefficient, mismatch is stated once as run on the
+       extracted layout, one lvtn block covers each F row, and every size is the one that signoff measures.
      - doc/datasheet.rst, doc/datasheet_plots.py, layout/pairs.tcl.
    * - 28
-     - Splitting every D and F unit into narrower parts raised VREF by 4.3 mV and the drift to 349 to 460 ppm/C, and LVS, merging parallel parts, passed it.
+     - Splitting every D and F unit into narrower parts raised VREF by 4.3 mV and the drift to 349 to 460 ppm/C,
+       and LVS, merging parallel parts, passed it.
      - serious
-     - No unit is split. M12's units are drawn as single 14 um devices, and where the drawing uses fingers (the cascodes) the schematic has one instance a finger.
-     - The device-list check of tests/test_matching.py, which holds model, W, L and count of every extracted kind equal to the schematic's.
+     - No unit is split. M12's units are drawn as single 14 um devices, and where the drawing uses fingers (the
+       cascodes) the schematic has one instance a finger.
+     - The device-list check of tests/test_matching.py, which holds model, W, L and count of every extracted kind
+       equal to the schematic's.
    * - 29
-     - model_shape stood at 8.85 of its 10 ppm/C, and rebuilding M12 from M11's unit would have moved it to 17.4 ppm/C.
+     - model_shape stood at 8.85 of its 10 ppm/C, and rebuilding M12 from M11's unit would have moved it to 17.4
+       ppm/C.
      - serious
      - M12 keeps its 14/4 unit, so the model's sizes are the drawn ones.
      - Row model_shape on the new drawing (runs/corners.md).
    * - 30
      - A pending row keyed wardref_layout:antenna stops signoff with SIGNOFF ERROR.
      - serious
-     - The antenna row in signoff/pending is keyed outside signoff's NAME:CHECK form and its reason starts with 'tool:'.
+     - The antenna row in signoff/pending is keyed outside signoff's NAME:CHECK form and its reason starts with
+       'tool:'.
      - signoff/pending; ``make antenna``.
    * - 31
-     - The range step's sigma under mismatch would only restate the sleep range's spread, the kick depends on the clock and the coupling, and the well distance cannot be equal in two dimensions.
+     - The range step's sigma under mismatch would only restate the sleep range's spread, the kick depends on the
+       clock and the coupling, and the well distance cannot be equal in two dimensions.
      - minor
-     - No sigma row; the kickback bench fixes 100 kHz and 15 fF; the well distance is a minimum with dummies between.
-     - benches/kickback.sp, layout/pmos.tcl.
+     - No sigma row; the kickback bench fixes 100 kHz and 15 fF; the well distance is a minimum with dummies
+       between, a dummy row above and below the mirror and a dummy at each row's ends.
+     - benches/kickback.sp, layout/pmos.tcl, and the well-dummies check of tests/test_matching.py.

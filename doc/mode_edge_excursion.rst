@@ -13,16 +13,16 @@ edge (excursion_up_* after sleep to active, excursion_down_* after active to sle
      - VREF1 down
      - VREF2 up
      - VREF2 down
-   * - Schematic with its estimated wire loads (runs/schematic.md)
+   * - Schematic with its estimated wire loads (runs/schematic_run.txt)
      - 42.8 mV
      - 53.2 mV
      - 3.2 mV
      - 3.1 mV
    * - Extracted layout (runs/corners.md)
-     - 38.1 mV
-     - 58.2 mV
-     - 3.8 mV
-     - 5.5 mV
+     - 38.0 mV
+     - 58.1 mV
+     - 3.4 mV
+     - 5.4 mV
 
 Both outputs are back within 1 % long before the mode_settle row's 250 us.
 
@@ -38,12 +38,20 @@ than Cf.
 Cause in the drawing. The first drawing ran the FX and N11X tracks beside VREF1 across the whole cell, and its
 excursion after the edge to the active range was 76 mV at tt, 63 mV of it drawn coupling, with a peak of 0.2025 V
 outside the output window. The second drawing puts VSS beside VREF1 and keeps every switched net off it, so the
-coupling that is left is a few femtofarads (1.8 fF from VREF1 to FX1 and 3.2 fF to the D node, of 32 fF on VREF1 in
-all, in ``signoff extract signoff/wardref_layout.toml``). What still differs from the schematic is the wiring's own load:
-VREF1 carries 32 fF of wire against the schematic's 20 fF estimate, which lowers the dip after the edge to the
-active range, and FX1 carries about 25 fF of drawn wire that the schematic leaves out, which raises the
-rise after the return to sleep. On the second drawing the excursions are within 4.7 mV (up) and 5.1 mV (down) of
-the schematic's.
+coupling that is left is a few femtofarads (1.6 fF from VREF1 to FX1 and 3.2 fF to the D node, of 31 fF on VREF1 in
+all, summed from the extracted netlist of the function bench at tt in ``make record``). What still differs from the
+schematic is the wiring's own load. VREF1 carries 31 fF of wire against the schematic's 20 fF estimate, which lowers
+the dip after the edge to the active range, and FX1 carries about 23 fF of drawn wire that the schematic leaves out,
+which raises the excursion after the return to sleep.
+
+As first drawn, the second drawing came within 4.7 mV (up) but 5.1 mV (down) of the schematic. The FX track of
+each F row is now 0.16 um wide and the VDD track beside it 0.2 um, the pair's VDD column stands in line with its
+VREF column (VREF leaves downward, VDD upward) instead of beside the FX column, and FX1's channel track lies
+between FX2 and ACTB instead of beside VDD. That takes FX1's wire from 24.8 to 23.0 fF and its share to VDD from
+7.2 to 5.3 fF, and the excursions are within 4.8 mV (up) and 4.9 mV (down) of the schematic's. The margin is
+small, and the excursion does not move monotonically with any one coupling, so every variant tried is recorded in
+runs/excursion_attempts.md, including the PMOS mirror's bottom dummy row, which alone moved the figure after the
+return to sleep by 0.3 mV.
 
 Fix. None in the circuit. The excursion is held to the settling time by the mode_settle row, so the wake-up
 comparator must ignore VREF1 for that time after a range change. A capacitor on VREF1 would scale the excursion

@@ -9,7 +9,7 @@ filter and feeds the acquisition ADC, so comparator kickback stays off the ADC r
 of about 15 nA a branch or an active range at ten times that. Every subthreshold device is one unit plus nine
 extensions whose gates stay on their bias lines and whose drains are switched, and R1 is tapped at one tenth, so
 every current density is kept across a range change and the nominal circuit's outputs do not move. Under
-mismatch each part steps by its own amount (about 2.6 mV sigma, see Results). There is no trim. The supply is 1.5 to
+mismatch each part steps by its own amount (about 2.7 mV sigma, see Results). There is no trim. The supply is 1.5 to
 1.95 V and the temperature 0 to 70 C.
 
 The threshold-difference output and the capacitor start-up follow Yue et al., "16.8/15.2 ppm/°C 81 nW High PSRR
@@ -42,28 +42,28 @@ current (1.8 V, 27 C) and the typical-corner rows (function_tt, mismatch). Rows 
 | Figure | Limit | Extracted, worst | Worst at | Schematic, worst | Status |
 |---|---|---|---|---|---|
 | VREF1, VREF2, each range (V) | 0.1 to 0.2 | 0.1218 to 0.1316 (0.1270 at tt) | ss_cold 1.5 V, ff_hot | 0.1218 to 0.1316 | met |
-| Start-up to 1 %, sleep (ms) | at most 2 | 0.070 | ss_cold 1.8 V | 0.070 | met |
-| Mode-switch settling to 1 % (us) | at most 250, own row | 133 | ss_cold 1.95 V | 113 | met |
-| Output step between the ranges, nominal circuit (mV) | at most 1, own row | 0.022 | ff_hot 1.5 V | 0.055 | met |
+| Start-up to 1 %, sleep (ms) | at most 2 | 0.071 | ss_cold 1.5 V | 0.070 | met |
+| Mode-switch settling to 1 % (us) | at most 250, own row | 132 | ss_cold 1.95 V | 113 | met |
+| Output step between the ranges, nominal circuit (mV) | at most 1, own row | 0.030 | ff_hot 1.8 V | 0.055 | met |
 | Core loop gain, peak (dB) | at most -6 | -9.5 | ff_hot 1.5 V, sleep | -9.5 | met |
 | Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 108 | ss_cold_low_rc 1.95 V | 108 | met |
-| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.018 (VREF1), 0.021 (VREF2) | tt, sleep | 0.019, 0.017 | met |
-| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.022 (VREF1), 0.021 (VREF2) | tt, sleep | | met |
+| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.023 (VREF1), 0.024 (VREF2) | tt, sleep | 0.019, 0.017 | met |
+| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.023 (VREF1), 0.022 (VREF2) | tt, sleep | | met |
 | PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.3 | ff_hot 1.5 V, active | 43.3 | met |
 | Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 199 | ff_hot 1.5 V | 199 | met |
 | Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 128 | ss_cold_low_rc | 128 | met |
 | Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1282 | ss_cold_low_rc | 1282 | met |
-| VREF2 over VREF1 under the comparator's kick (dB) | at most -66, own row | -70.4 | ff_hot 1.95 V | -70.4 | met |
+| VREF2 over VREF1 under the comparator's kick (dB) | at most -66, own row | -70.6 | ff_hot 1.95 V | -72.6 | met |
 | Model against transistors, 0 to 70 C (mV) | at most 1 | 0.104 | ss_cold_low_rc 1.5 V, sleep | 0.104 | met |
 | The same with R1's coefficient in both (mV) | at most 1, own row | 0.110 | ss_cold_low_rc 1.5 V, sleep | 0.111 | met |
 | Model's box drift less the transistors' (ppm/C) | at most 10, own row | 8.87 | ss_cold 1.5 V, sleep | 8.89 | met |
 
 The 300-sample lines are runs/montecarlo_tt.txt (`make montecarlo`, extracted). Over those samples the active
-range's output less the sleep range's has a sigma of 2.65 mV (VREF1) and 2.58 mV (VREF2) and reaches 8.3 mV, so
+range's output less the sleep range's has a sigma of 2.76 mV (VREF1) and 2.65 mV (VREF2) and reaches 7.6 mV, so
 only the nominal circuit keeps its outputs within the own row's 1 mV across a range change; a part's outputs step
-by about as much as their spread in the sleep range, where only the unit devices conduct. Every bench also ran once at the other crossings of the
-ranges, ff at 70 C and 1.5 V and each extreme with its passives reversed, on the schematic and on the extracted
-layout, and met every row (runs/crossings.txt, `make crossings`).
+by about as much as their spread in the sleep range, where only the unit devices conduct. Every bench also ran
+once at the other crossings of the ranges, ff at 70 C and 1.5 V and each extreme with its passives reversed, on the
+schematic and on the extracted layout, and met every row (runs/crossings.txt, `make crossings`).
 
 ngspice gives res_xhigh_po no temperature coefficient and no thermal noise. The drift bench therefore runs twice,
 once as ngspice gives R1 and once with the model card's tc1 and tc2 applied to every R1 segment by a behavioural
@@ -72,14 +72,15 @@ its copy (wardref/noise.py) and prints the figure without R1 beside the judged o
 
 The Python model (wardref/model.py) solves each output from device curves that the model bench fits at each
 corner to block runs of its own, at the design's sizes, and is compared with the whole circuit's temperature
-sweep, both in level (err_mv) and in box drift (shape_ppm). The planted follower slip moves both outputs by about
-2.8 mV, which the model, keeping its own sizes, misses (runs/model_fault.txt, `make model-fault`), and a model that
-holds D's slope factor at its 27 C value misses the drift by about 89 ppm/C at tt. doc/datasheet.rst is the
-reference manual, with the full table of characteristics and its plots.
+sweep, both in level (err_mv) and in box drift (shape_ppm). The planted follower slip moves both outputs by 2.7 to
+3.0 mV, which the model, keeping its own sizes, misses (runs/model_fault.txt, `make model-fault`), and a model that
+holds D's slope factor at its 27 C value misses the transistors' drift by 80 to 110 ppm/C (the planted faults at
+the end of runs/corners.md). doc/datasheet.rst is the reference manual, with the full table of characteristics and
+its plots.
 
 The function bench also prints the largest excursion of each output after each MODE edge. On the extracted
 layout at tt VREF1 moves by 38 mV after the sleep-to-active edge and 58 mV after the return, against 43 and 53 mV
-on the schematic, and VREF2, behind Cf, by 4 and 6 mV (runs/corners.md and runs/schematic.md, the function
+on the schematic, and VREF2, behind Cf, by 3 and 5 mV (runs/corners.md and runs/schematic_run.txt, the function
 bench's figures). Both are back within 1 % inside the settling time above, so the wake-up comparator must ignore
 VREF1 for that long after a range change (doc/mode_edge_excursion.rst).
 
@@ -95,19 +96,20 @@ VREF1 from a second kit inverter clocked at 100 kHz.
 The reference is drawn as one cell in four rows with a channel of metal1 tracks between each two
 (layout/wardref.tcl, which places the group cells of layout/pmos.tcl, layout/pairs.tcl, layout/nmos.tcl and
 layout/control.tcl, drawn with the helpers of layout/draw.tcl). From the top: the PMOS array (MPA, MPB, both MPD
-copies as a 5 by 12 array with their units as a cross-quad at the centre, MB, the cascodes and the pfet switches,
-in one n-well), the two threshold pairs (D above and below F in three rows, one lvt block over each F row), the
-NMOS array (M11, M12, both sinks in two rows with their units as a cross-quad, MBN and the switches), and R1 with
-the start-up and range block. The six Cf units lie over the PMOS array and the pairs, their bottom plates on VSS,
-and C0 beside them. Every matched group is common-centroid in both axes for its ten-unit devices, which
-tests/test_matching.py checks on Magic's extraction of the cell, together with the device list against the
-schematic. Each track spans only its own pins, VREF1, VREF2 and both D nodes run between VSS tracks, and the
-switched nets are kept off the quiet ones. The cell is 128.8 um by 133.7 um, 17,221 um2 (the area goal of
-signoff/wardref_layout.toml), against the planned 20,000 um2. signoff/wardref_layout.toml finds zero DRC errors
-(the kit's KLayout deck and Magic's full rules), an LVS match and a LEF abstract true to the layout, and its
-function row is met at every corner and supply on the extracted layout. `make antenna` runs Magic's antenna check
-with the kit's rules and finds no violation. doc/wardref_layout.png is made by doc/layout_png.py from
-build/layout/wardref.gds.
+copies as a 6 by 12 array with their units as a cross-quad at the centre and a row of dummies at its top and bottom,
+MB, the cascodes and the pfet switches, in one n-well), the two threshold pairs (D above and below F in three rows,
+one lvt block over each F row), the NMOS array (M11, M12, both sinks in two rows with their units as a cross-quad,
+MBN and the switches), and R1 with the start-up and range block. The six Cf units lie over the PMOS array and the
+pairs, their bottom plates on VSS, and C0 beside them. Every matched group is common-centroid in both axes for its
+ten-unit devices, which tests/test_matching.py checks on Magic's extraction of the cell, together with the dummies
+at every row's ends and between the mirror and its well's edge, and the device list against the schematic. Each
+track spans only its own pins, VREF1, VREF2 and both D nodes run between VSS tracks, and the switched nets are kept
+off the quiet ones. The cell is 128.8 um by 137.5 um, 17,716 um2 (wardref.area_um2, the area goal of
+signoff/wardref_layout.toml, runs/signoff_layout_run.txt), against the planned 20,000 um2.
+signoff/wardref_layout.toml finds zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and
+a LEF abstract true to the layout, and its function row is met at every corner and supply on the extracted layout.
+`make antenna` runs Magic's antenna check with the kit's rules and finds no violation. doc/wardref_layout.png is
+made by doc/layout_png.py from build/layout/wardref.gds.
 
 ## Pins
 
@@ -158,23 +160,20 @@ python3 -m pip install -e ".[test,datasheet]" && make check
 
 runs the tests: pytest (including the matching and device-list checks of the drawn cell), Magic's antenna check
 (`make antenna`), then `signoff run` whole on every configuration in signoff/ (signoff/wardref.toml, every row on
-the extracted layout, and signoff/wardref_layout.toml, DRC, LVS, the LEF, the area goal and the drawn function
-row), then prints the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner, and
-`make matching` prints the matching check of the drawn cell. The longer runs record their output in runs/
-whatever the verdict: `make record` and `make record-schematic` (the tables above), `make sweep-temp` (drift at
-every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples), `make crossings`,
-`make design-failures` and `make model-fault` (err_mv of the clean design and of the planted follower slip).
-`make release` records `signoff run --release` on each configuration. `make datasheet` writes
-doc/datasheet_table.rst and the plots from the runs of `make record`, `make record-schematic` and
-`make montecarlo`; it needs matplotlib (`pip install -e ".[datasheet]"`).
+the extracted layout, and signoff/wardref_layout.toml, DRC, LVS, the LEF, the area goal and the drawn function row),
+then prints the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner, and `make matching`
+prints the matching check of the drawn cell. The longer runs record their output in runs/ whatever the verdict:
+`make record`, `make record-layout` (signoff/wardref_layout.toml) and `make record-schematic` (the tables above),
+`make sweep-temp` (drift at every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples),
+`make crossings`, `make design-failures` and `make model-fault` (err_mv of the clean design and of the planted
+follower slip). `make release` records `signoff run --release` on each configuration. `make datasheet` writes
+doc/datasheet_table.rst and the plots from the runs of `make record`, `make record-schematic` and `make montecarlo`;
+it needs matplotlib (`pip install -e ".[datasheet]"`).
 `$PYTHON_EXE doc/layout_png.py build/layout/wardref.gds doc/wardref_layout.png` redraws the layout picture.
 
 ## Open items
 
 signoff/pending lists what is not built or not met, and CI prints it. Every row of the specification and every
-project row is met at every corner and supply on the extracted layout. The open items are the antenna check,
-which signoff lacks and `make antenna` stands in for (a 'tool:' row), the layout scripts' length (1,324 lines
-against fewer than the first drawing's 1,168), VREF1's excursion after the return to sleep, 5.1 mV from the
-schematic's at tt against the 5 mV wanted (doc/mode_edge_excursion.rst), and the PMOS mirror's bottom matched row,
-which has no dummy row between it and the devices below it in the well. Only a run whose last line is SIGNOFF PASS
-is signed off.
+project row is met at every corner and supply on the extracted layout. Two items are open: the antenna check, which
+signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,259 lines against
+fewer than the first drawing's 1,168. Only a run whose last line is SIGNOFF PASS is signed off.

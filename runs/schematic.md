@@ -1,4 +1,4 @@
-Written by make record-schematic from signoff sim signoff/wardref.toml function startup drift psrr noise idd mismatch loop model --schematic -D wires=wired,
+Written by make record-schematic from signoff sim signoff/wardref.toml function startup drift psrr noise idd mismatch loop kickback model --schematic -D wires=wired,
 2026-12-23. Schematic with the estimated wire loads.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -24,6 +24,7 @@ Written by make record-schematic from signoff sim signoff/wardref.toml function 
 | Model against transistors: largest error of either output over 0 to 70 C | at most 1 | 0.1039 | mV | ss_cold_low_rc active=0 vdd=1.5 | 0.044877 | 0.1039 | met on the schematic |
 | Slower output's settling to 1% after either MODE edge | at most 250 | 112.85 | us | ss_cold vdd=1.95 | 77.334 | 112.85 | met on the schematic |
 | Nominal circuit: largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.05549 | mV | ss_cold_low_rc vdd=1.8 | 0.0067486 | 0.05549 | met on the schematic |
+| VREF2's peak to peak over VREF1's under a 100 kHz full-swing clock through 15 fF onto VREF1, active range | at most -66 | -72.581 | dB | ff_hot vdd=1.95 | -76.924 | -72.581 | met on the schematic |
 | Model against transistors with R1's coefficient in both: largest error of either output over 0 to 70 C | at most 1 | 0.11073 | mV | ss_cold_low_rc active=0 vdd=1.5 | 0.063513 | 0.11073 | met on the schematic |
 | Model's box drift against the transistors', either output, with and without R1's coefficient | at most 10 | 8.8884 | ppm/C | ss_cold active=0 vdd=1.5 | 2.6324 | 8.8884 | met on the schematic |
 
@@ -390,6 +391,18 @@ Each value behind the rows:
 | range_step_nominal | ss_cold_low_rc vdd=1.5 | 0.0398106 | mV |
 | range_step_nominal | ss_cold_low_rc vdd=1.8 | 0.0554902 | mV |
 | range_step_nominal | ss_cold_low_rc vdd=1.95 | 0.00843775 | mV |
+| kickback | tt vdd=1.5 | -75.2375 | dB |
+| kickback | tt vdd=1.8 | -74.9145 | dB |
+| kickback | tt vdd=1.95 | -74.7941 | dB |
+| kickback | ss_cold vdd=1.5 | -76.9239 | dB |
+| kickback | ss_cold vdd=1.8 | -76.5457 | dB |
+| kickback | ss_cold vdd=1.95 | -76.4161 | dB |
+| kickback | ff_hot vdd=1.5 | -72.9204 | dB |
+| kickback | ff_hot vdd=1.8 | -72.6659 | dB |
+| kickback | ff_hot vdd=1.95 | -72.5807 | dB |
+| kickback | ss_cold_low_rc vdd=1.5 | -74.1575 | dB |
+| kickback | ss_cold_low_rc vdd=1.8 | -73.8269 | dB |
+| kickback | ss_cold_low_rc vdd=1.95 | -73.7085 | dB |
 | model_r1tc | tt active=0 vdd=1.5 | 0.0984415 | mV |
 | model_r1tc | tt active=0 vdd=1.8 | 0.101648 | mV |
 | model_r1tc | tt active=0 vdd=1.95 | 0.0711012 | mV |
