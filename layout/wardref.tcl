@@ -18,7 +18,8 @@ set rows {
     {{wardref_pmos xpmos 3.2}}
 }
 
-# the channel above each row but the top one, tracks from the bottom up
+# The channel above each row but the top one, tracks from the bottom up. FX1 lies between FX2 and ACTB, off VDD,
+# which keeps VREF1's excursion after a MODE edge within 5 mV of the schematic's (runs/excursion_attempts.md).
 set channels {
     {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
     {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}

@@ -10,7 +10,6 @@ from wardref.matching import Device, LayoutError
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/wardref.gds"
 SCHEMATIC = ROOT / "build/spice/wardref.bare.spice"
-CASES = ROOT / "tests/cases"
 
 # a pair of the two-device group pair1 in three rows, D above and below F, at pitches of 5 and 3 um:
 # one character a device, D (the diode), F (the follower), d and f the units, x a dummy
@@ -110,9 +109,23 @@ def test_pitches_take_the_widest_row_spacing():
 
 # the extraction
 
+# device lines in Magic's .ext form: a sink unit, a resistor segment, a shorted dummy segment and a Cf unit
+EXT_LINES = "\n".join([
+    "tech sky130A",
+    "scale 1000 1 500000",
+    'device msubckt sky130_fd_pr__nfet_01v8 2058 88 2059 89 l=800 w=400 "VSS" "NG" 1600 0 "VSS" 400 23200,916 '
+    '"VREF1" 400 23200,916',
+    'device rsubckt sky130_fd_pr__res_xhigh_po_0p35 95613 645 95614 646 l=12428 "VSS" "a_95613_645#" 0 0 '
+    '"xcore_R9" 70 30240,1004 "RS" 70 30240,1004',
+    'device rsubckt sky130_fd_pr__res_xhigh_po_0p35 96205 645 96206 646 l=12428 "VSS" "a_96205_645#" 0 0 '
+    '"VSS" 140 30240,1004 "VSS" 0 0',
+    'device csubckt sky130_fd_pr__cap_mim_m3_1 128230 240 128231 241 w=6000 l=6000 "None" "VREF2" 23616 0 '
+    '"VSS" 0 38781760,25304',
+])
+
+
 def test_an_extraction_line_gives_model_size_nets_and_point():
-    text = (CASES / "matching_devices.ext").read_text()
-    mos, resistor, dummy, capacitor = matching.parse_ext(text)
+    mos, resistor, dummy, capacitor = matching.parse_ext(EXT_LINES)
     assert (mos.model, mos.width, mos.length, mos.nets) == ("nfet_01v8", 2.0, 4.0, ("NG", "VSS", "VREF1", "VSS"))
     assert mos.point == pytest.approx((10.29, 0.44))
     assert (resistor.model, resistor.nets, resistor.shorted) == ("res_xhigh_po_0p35", ("xcore_R9", "RS", "VSS"), False)

@@ -228,8 +228,9 @@ def check_group(group, members, devices):
                     + f"; apart {apart[0]:.3f} x {apart[1]:.3f} um, pitch {pitch_x:.3f} x {pitch_y:.3f} um"))
 
     models = {GROUPS[group][name][0] for name in members}
+    rows = _rows(everything)
     ends = []
-    for row in _rows(everything):
+    for row in rows:
         low, high = row[0][0], row[-1][0]
         y = row[0][1]
         for side, edge in (("left", low), ("right", high)):
@@ -242,15 +243,14 @@ def check_group(group, members, devices):
 
     # in an n-well, a row of dummies also stands between the outer matched rows and the well edge
     if any(model.startswith("pfet") for model in models):
-        rows = _rows(everything)
         faced = []
         for side, row in (("below", rows[0]), ("above", rows[-1])):
             low, high, y = row[0][0], row[-1][0], row[0][1]
             beyond = [d for d in devices if d.is_mos and d.model in models and d.centre
                       and low - SLACK_UM <= d.centre[0] <= high + SLACK_UM
                       and (d.centre[1] < y - ROW_UM if side == "below" else d.centre[1] > y + ROW_UM)]
-            nearest = min((abs(d.centre[1] - y) for d in beyond), default=None)
-            facing = [d for d in beyond if nearest is not None and abs(abs(d.centre[1] - y) - nearest) <= ROW_UM]
+            nearest = min((abs(d.centre[1] - y) for d in beyond), default=0.0)
+            facing = [d for d in beyond if abs(abs(d.centre[1] - y) - nearest) <= ROW_UM]
             if not facing or not all(d.shorted for d in facing):
                 faced.append(f"no dummy row {side} the row at y {y:.3f}")
         results.append((f"{group}: well dummies", not faced, "; ".join(faced) or "dummy rows above and below"))
