@@ -175,5 +175,5 @@ it needs matplotlib (`pip install -e ".[datasheet]"`).
 
 signoff/pending lists what is not built or not met, and CI prints it. Every row of the specification and every
 project row is met at every corner and supply on the extracted layout. Two items are open: the antenna check, which
-signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,259 lines against
+signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,260 lines against
 fewer than the first drawing's 1,168. Only a run whose last line is SIGNOFF PASS is signed off.
