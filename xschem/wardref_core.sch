@@ -28,7 +28,8 @@ T {pc sink, copy of m11} -20 -390 0 0 0.25 0.25 {}
 T {diode unit 2/4, k11 = 0.5} -20 -170 0 0 0.25 0.25 {}
 T {unit 14/4, k12/k11 = 7 gives
 about 15 na a branch with r1} -20 50 0 0 0.25 0.25 {}
-T {nfet 4/0.15, wide for a low drop at the active current} 580 50 0 0 0.25 0.25 {}
+T {source switch 1/0.15: the drains stay on pg, so the
+return to sleep dumps nothing into rs} 580 50 0 0 0.25 0.25 {}
 T {ten equal xhigh_po_0p35 segments, l 62.3
 4.6 mohm in all (weff 0.271), the device
 that magic extracts
@@ -282,12 +283,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l49 lab=N12X}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l49 lab=PG}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l50 lab=NG}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l51 lab=RS}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l51 lab=N12S}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=S12
-W=4
+W=1
 L=0.15
 nf=1
 mult=1
@@ -300,9 +301,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l53 lab=PG}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l53 lab=N12S}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l54 lab=ACT}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l55 lab=N12X}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l55 lab=RS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 -1100 0 0 {name=R1A
 L=62.3
@@ -483,3 +484,8 @@ C {devices/lab_pin.sym} 620 -470 0 1 {name=l98 lab=PC}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=l99 lab=ACT}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=l100 lab=PCNX}
 C {devices/lab_pin.sym} 620 -440 0 1 {name=l101 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CX model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l120 lab=PG}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l121 lab=ACTB}
+T {3 x 3 um, about 20 fF: actb lifts pg as the m12 sources
+open and lowers it as they close, against their charge} 930 0 0 0 0.25 0.25 {}

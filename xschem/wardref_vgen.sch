@@ -16,8 +16,9 @@ T {drain switch, minimum length} 540 -200 0 0 0.2 0.2 {}
 T {lvt follower unit, w/l = 1.625
 jd/jf = 3.25 splits the drift between the runs with and without r1 tc1} -60 50 0 0 0.2 0.2 {}
 T {nine follower extensions} 240 50 0 0 0.2 0.2 {}
-T {supply switch for the extension drains
-l = 0.25 for the same leakage reason} 540 50 0 0 0.2 0.2 {}
+T {source switch, minimum nfet: the drains stay on vdd, so the
+return to sleep moves no charge into vref, and the closing
+source gives vref about what the sink drain takes} 540 50 0 0 0.2 0.2 {}
 T {sink, copy of m11} -60 300 0 0 0.2 0.2 {}
 T {nine sink extensions} 240 300 0 0 0.2 0.2 {}
 T {drain switch, minimum length} 540 300 0 0 0.2 0.2 {}
@@ -187,13 +188,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l33 lab=FX}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=DN}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=VREF}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=FS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=SF
-W=3
-L=0.25
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=SF
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,13 +203,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l38 lab=ACTB}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l39 lab=FX}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l37 lab=FS}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l38 lab=ACT}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l39 lab=VREF}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MS
 W=2
 L=4
