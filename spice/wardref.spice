@@ -17,8 +17,9 @@ xcf4 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf5 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcf6 VREF2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* comparator reference hold, 22 um square for about 1 pF: the charge left at a MODE edge (a few femtocoulombs,
-* doc/mode_edge_excursion.rst) moves VREF1 by a few millivolts instead of tens
-xcr1 VREF1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* comparator reference hold, 16 um square for about 0.55 pF: the charge left at a MODE edge (a few femtocoulombs,
+* doc/mode_edge_excursion.rst) moves VREF1 by millivolts instead of tens; a larger one would divide the comparator's
+* kick on VREF1 further than its share reaching VREF2 through NG, and the kickback row judges their ratio
+xcr1 VREF1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends

@@ -45,6 +45,24 @@ def test_function_settling_and_range_step(tmp_path, capsys):
     assert float(figures["range_step_mv"]) == pytest.approx(0.5, rel=1e-3)
 
 
+
+def test_excursion_rows_take_the_worse_edge_of_each_output(tmp_path, capsys):
+    time = np.arange(0, 12e-3 + 1e-9, 2e-6)
+    kicks = {"v(vref1)": (8e-3, -12e-3), "v(vref2)": (1.5e-3, 0.5e-3)}
+    waves = {}
+    for name, (up, down) in kicks.items():
+        level = np.full(time.size, 0.13)
+        for edge, size in ((4e-3, up), (8e-3, down)):
+            after = time >= edge
+            level[after] += size * np.exp(-(time[after] - edge) / 20e-6)
+        waves[name] = level
+    rows = [(t, a, b, 4e-3, 8e-3) for t, a, b in zip(time, waves["v(vref1)"], waves["v(vref2)"])]
+    binary_raw(tmp_path / "function.raw", ["time", "v(vref1)", "v(vref2)", "v(edge_up)", "v(edge_down)"], rows)
+    post.function(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["excursion_vref1_mv"]) == pytest.approx(12, rel=1e-3)
+    assert float(figures["excursion_vref2_mv"]) == pytest.approx(1.5, rel=1e-3)
+
 # kickback
 
 def kickback_raw(folder, kick1, kick2, level=0.13):

@@ -45,9 +45,14 @@ def function(folder):
     _say("range_step_mv", step * 1e3)
 
     # the largest departure from the level held before each edge, as the comparator and the ADC see it
+    worst = dict.fromkeys(OUTPUTS, 0.0)
     for edge, start, stop in (("up", up, down), ("down", down, time[-1] + 1)):
         for name in OUTPUTS:
-            _say(f"excursion_{edge}_{name}_mv", excursion(time, wave[f"v({name})"], start, stop) * 1e3)
+            value = excursion(time, wave[f"v({name})"], start, stop)
+            _say(f"excursion_{edge}_{name}_mv", value * 1e3)
+            worst[name] = max(worst[name], value)
+    for name in OUTPUTS:
+        _say(f"excursion_{name}_mv", worst[name] * 1e3)
 
 
 def excursion(time, voltage, start, stop, before=10e-6):

@@ -16,9 +16,10 @@ T {drain switch, minimum length} 540 -200 0 0 0.2 0.2 {}
 T {lvt follower unit, w/l = 1.625
 jd/jf = 3.25 splits the drift between the runs with and without r1 tc1} -60 50 0 0 0.2 0.2 {}
 T {nine follower extensions} 240 50 0 0 0.2 0.2 {}
-T {source switch, minimum nfet: the drains stay on vdd, so the
-return to sleep moves no charge into vref, and the closing
-source gives vref about what the sink drain takes} 540 50 0 0 0.2 0.2 {}
+T {source switch 2/0.15: the drains stay on vdd, so the return to
+sleep moves no charge into vref, and the closing source gives vref
+about what the sink drain takes; 2 um keeps its drop at the
+active current small, since the model does not carry it} 540 50 0 0 0.2 0.2 {}
 T {sink, copy of m11} -60 300 0 0 0.2 0.2 {}
 T {nine sink extensions} 240 300 0 0 0.2 0.2 {}
 T {drain switch, minimum length} 540 300 0 0 0.2 0.2 {}
@@ -193,7 +194,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=DN}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l35 lab=FS}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=SF
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
