@@ -4,10 +4,10 @@ set ::wardref_nmos_rows {
     {mirror 8.7 {d M11 MS2 MS1 MS2 MS2 MS2 M11 M11 M11 M11* M12* M12 M12 M12 MS1 MS1 MS1 MS2 MS1 M12 D}}
 }
 
-# kind: width, source, unit drain, extension drain
+# kind: width, the net that all its units share, the unit's own net, the extensions' own net
 set ::wardref_nmos_kinds {
     M11 {2 VSS NG xcore_N11X}
-    M12 {14 RS PG xcore_N12X}
+    M12 {14 PG RS xcore_N12S}
     MS1 {2 VSS VREF1 xvg1_SX}
     MS2 {2 VSS VREF2 xvg2_SX}
     d 2
@@ -15,21 +15,21 @@ set ::wardref_nmos_kinds {
 }
 
 # track heights over each row's gate line (the sink row's VSS sources run up into the top tap)
-set ::wardref_nmos_targets(sink) {NG -1.275 xcore_N11X -2.475 xcore_N12X -3.075 RS -4.275 xvg1_SX 2.6 xvg2_SX 2.6}
-set ::wardref_nmos_targets(mirror) {NG -1.275 RS -2.475 VSS 1.9 xvg1_SX 2.5 xvg2_SX 3.7 xcore_N11X 4.3 xcore_N12X 4.9}
+set ::wardref_nmos_targets(sink) {NG -1.275 xcore_N11X -2.475 xcore_N12S -3.075 PG -4.275 xvg1_SX 2.6 xvg2_SX 2.6}
+set ::wardref_nmos_targets(mirror) {NG -1.275 PG -2.475 VSS 1.9 xvg1_SX 2.5 xvg2_SX 3.7 xcore_N11X 4.3 xcore_N12S 4.9}
 set ::wardref_nmos_shields(sink) {-1.875 -3.675 -4.875 2.0 3.2}
 set ::wardref_nmos_shields(mirror) {-1.875 1.9 3.1 5.5}
 
 proc wardref_draw_nmos {} {
     set cell [open_cell wardref_nmos]
 
-    # Slots are 1.2 wider at the centre for the NG, VSS and PG risers. That alone would pull M11 and MS1 (six
-    # units left, four right) 0.12 left of M12 and MS2, so 0.6 steps after slots 6 and 14 pull them back.
+    # Slots are 1.2 wider at the centre for three risers. That alone would pull M11 and MS1 (six units left,
+    # four right) 0.12 left of M12 and MS2, so 0.6 steps after slots 6 and 14 pull them back.
     set slot_x [lmap slot [steps 0 1 22] {
         snap [expr {4.4 + 4.85 * $slot + 0.6 * ($slot > 6) + 1.2 * ($slot > 10) + 0.6 * ($slot > 14)}]
     }]
     lassign [lmap slot {0 10 11 21} {lindex $slot_x $slot}] left_x centre_left centre_right right_x
-    lassign [lmap offset {2.56 3.02 3.48} {expr {$centre_left + $offset}}] ng_x vss_x pg_x
+    lassign [lmap offset {2.56 3.02 3.48} {expr {$centre_left + $offset}}] ng_x vss_x rs_x
     lassign {24.5 8.7 120.8 32.8} sink_y mirror_y width height
     array set row_y [list sink $sink_y mirror $mirror_y]
     lassign {{0.4 0.8} {16.2 16.6} {32.0 32.4}} tap_low tap_middle tap_high
@@ -38,7 +38,7 @@ proc wardref_draw_nmos {} {
 
     # side columns
     foreach net {xcore_N11X xvg1_SX ACT_left} x [steps [expr {$left_x - 2.75}] -0.6 3] {set column($net) $x}
-    foreach net {RS VSS xcore_N12X xvg2_SX ACT_right} x [steps [expr {$right_x + 2.75}] 0.6 5] {set column($net) $x}
+    foreach net {PG VSS xcore_N12S xvg2_SX ACT_right} x [steps [expr {$right_x + 2.75}] 0.6 5] {set column($net) $x}
 
     # matched rows
     foreach row $::wardref_nmos_rows {
@@ -47,9 +47,9 @@ proc wardref_draw_nmos {} {
         foreach x $slot_x entry $slots slot [steps 0 1 22] {
             set kind [string trimright $entry *]
             set unit [string match *\\* $entry]
-            lassign [dict get $::wardref_nmos_kinds $kind] w source unit_drain extension_drain
-            set drain [expr {$unit ? $unit_drain : $extension_drain}]
-            if {$source eq ""} {
+            lassign [dict get $::wardref_nmos_kinds $kind] w shared unit_net extension_net
+            set own [expr {$unit ? $unit_net : $extension_net}]
+            if {$shared eq ""} {
                 set name DUMMY_[incr count(dummy)]
             } else {
                 set name [expr {$unit ? "X$kind" : "X${kind}_EXT[expr {[incr count($kind)] - 1}]"}]
@@ -57,7 +57,7 @@ proc wardref_draw_nmos {} {
             mos $name nfet_01v8 $w 4 [expr {$x - 2.29}] [expr {$y - $w / 2.0 - 0.44}] topc 0 viagate 0
 
             # dummies: gate, source and drain on VSS, strips run between the taps
-            if {$source eq ""} {
+            if {$shared eq ""} {
                 set bar_y [expr {$y - $w / 2.0 - 0.275}]
                 mcon $x $bar_y
                 patch metal1 $x $bar_y 2.26 0.15
@@ -74,12 +74,12 @@ proc wardref_draw_nmos {} {
             via 1 $x [expr {$y - 1.275}]
             lappend points($role,NG) $x
 
-            # Neighbours alternate, and the sink units turn their drains outward to put VSS beside VREF1 and VREF2.
-            set drain_right [expr {($slot % 2 == 0) != ($unit && $role eq "sink")}]
-            set nets [expr {$drain_right ? [list $source $drain] : [list $drain $source]}]
+            # Neighbours alternate, and the sink units turn VREF1 and VREF2 outward to put VSS beside them.
+            set own_right [expr {($slot % 2 == 0) != ($unit && $role eq "sink")}]
+            set nets [expr {$own_right ? [list $shared $own] : [list $own $shared]}]
             foreach strip_x [list [expr {$x - 2.145}] [expr {$x + 2.145}]] net $nets {
-                if {$unit && $net eq $drain} {
-                    set unit_strip($drain) $strip_x
+                if {$unit && $net eq $own} {
+                    set unit_strip($own) $strip_x
                 } elseif {$net eq "VSS" && $role eq "sink"} {
                     riser $strip_x [expr {$y + 1.0}] [expr {[lindex $tap_high 0] + 0.1}]
                 } else {
@@ -94,9 +94,9 @@ proc wardref_draw_nmos {} {
         }
     }
 
-    # unit drains: NG and PG bridge to their risers, VREF1 and VREF2 rise to metal2 for their pins
+    # the units' own nets: NG and RS bridge to their risers, VREF1 and VREF2 rise to metal2 for their pins
     foreach {x0 x1} [list [expr {$unit_strip(NG) - 0.115}] [expr {$ng_x + 0.16}] \
-        [expr {$pg_x - 0.16}] [expr {$unit_strip(PG) + 0.115}]] {
+        [expr {$rs_x - 0.16}] [expr {$unit_strip(RS) + 0.115}]] {
         rect metal1 $x0 [expr {$mirror_y + 0.35}] $x1 [expr {$mirror_y + 0.65}]
     }
     set jog_y [expr {$sink_y + 3.8}]
@@ -105,23 +105,21 @@ proc wardref_draw_nmos {} {
         edge_pin $cell $net $unit_strip($net) $jog_y $height 1
     }
 
-    # NG, VSS and PG risers between the centre units
+    # NG, VSS and RS risers between the centre units, NG up to its pin and RS down to its
     riser $vss_x [expr {$mirror_y - 2.035}] [expr {[lindex $tap_high 0] + 0.1}] 0.32
     foreach role {sink mirror} {
         via 1 $ng_x [expr {$row_y($role) - 1.275}]
         lappend points($role,NG) $ng_x
         foreach shield $::wardref_nmos_shields($role) {via 1 $vss_x [expr {$row_y($role) + $shield}]}
     }
-    foreach {net riser_x low pin_x} [list NG $ng_x -1.435 [expr {$centre_left + 0.96}] \
-        PG $pg_x 0.2 [expr {$centre_right - 0.96}]] {
-        riser $riser_x [expr {$mirror_y + $low}] [expr {$jog_y + 0.16}] 0.32
-        tag $net metal1 [expr {$riser_x - 0.16}] [expr {$mirror_y + 2.0}] [expr {$riser_x + 0.16}] \
-            [expr {$mirror_y + 3.0}]
-        via 1 $riser_x $jog_y
-        track $jog_y [list $pin_x $riser_x] 0.32
-        edge_pin $cell $net [expr {$pin_x + ($net eq "NG" ? 0.04 : -0.04)}] $jog_y $height
-    }
+    set ng_pin_x [expr {$centre_left + 0.96}]
+    riser $ng_x [expr {$mirror_y - 1.435}] [expr {$jog_y + 0.16}] 0.32 metal1 NG
+    via 1 $ng_x $jog_y
+    track $jog_y [list $ng_pin_x $ng_x] 0.32
+    edge_pin $cell NG [expr {$ng_pin_x + 0.04}] $jog_y $height
     edge_pin $cell VSS $vss_x [expr {$jog_y + 0.6}] $height 1
+    riser $rs_x 1.04 [expr {$sink_y - 6.3}] 0.32
+    edge_pin $cell RS $rs_x 1.2 0 1
 
     # generator switches in the sink row's top region, over the extensions beside the units
     set switch_y [expr {$sink_y + 4.2}]
@@ -143,9 +141,9 @@ proc wardref_draw_nmos {} {
 
     # mirror switches in the sink row's bottom region, under the units and beside the risers
     set trunk_y [expr {$sink_y - 7.3}]
-    foreach name {XS11 XS12} x [list [expr {$centre_left + 1.2}] [expr {$centre_right - 1.2}]] w {1 4} \
-        riser_x [list $ng_x $pg_x] net {xcore_N11X xcore_N12X} side {-1 1} {
-        mos $name nfet_01v8 $w 0.15 [expr {$x - 0.365}] [expr {$sink_y - 7.44}] topc 0
+    foreach name {XS11 XS12} x [list [expr {$centre_left + 1.2}] [expr {$centre_right - 1.2}]] \
+        riser_x [list $ng_x $rs_x] net {xcore_N11X xcore_N12S} side {-1 1} {
+        mos $name nfet_01v8 1 0.15 [expr {$x - 0.365}] [expr {$sink_y - 7.44}] topc 0
         via 1 $x $trunk_y
         set bridge_strip [expr {$x - 0.22 * $side}]
         track [expr {$sink_y - 6.45}] [list $bridge_strip $riser_x] 0.3 metal1
@@ -154,7 +152,7 @@ proc wardref_draw_nmos {} {
         set strip [expr {$x + 0.22 * $side}]
         lassign [lmap role {sink mirror} {expr {$row_y($role) + [dict get $::wardref_nmos_targets($role) $net]}}] \
             sink_target mirror_target
-        riser $strip [expr {$sink_y - 7.0 + $w}] $sink_target
+        riser $strip [expr {$sink_y - 6.0}] $sink_target
         via 1 $strip $sink_target
         lappend points(sink,$net) $strip
         set step [expr {$x + 0.43 * $side}]
@@ -165,9 +163,9 @@ proc wardref_draw_nmos {} {
     }
 
     # side column risers, the tracks' far ends
-    foreach net {xcore_N11X xvg1_SX RS VSS xcore_N12X xvg2_SX} {
+    foreach net {xcore_N11X xvg1_SX PG VSS xcore_N12S xvg2_SX} {
         set ends [lsort -real [lmap role {sink mirror} {
-            expr {$row_y($role) + [dict get $::wardref_nmos_targets($role) [string map {VSS RS} $net]]}
+            expr {$row_y($role) + [dict get $::wardref_nmos_targets($role) [string map {VSS PG} $net]]}
         }]]
         riser $column($net) [expr {[lindex $ends 0] - 0.16}] [expr {[lindex $ends 1] + 0.16}] 0.32
         if {$net ne "VSS"} {
@@ -183,8 +181,7 @@ proc wardref_draw_nmos {} {
             topc 0 viagate 0
     }
     riser $stack_x 2.14 29.31 0.17 locali
-    riser [expr {$stack_x - 2.145}] 2.5 28.5
-    tag xcore_PCNX metal1 [expr {$stack_x - 2.26}] 10.0 [expr {$stack_x - 2.03}] 11.0
+    riser [expr {$stack_x - 2.145}] 2.5 28.5 0.23 metal1 xcore_PCNX
     tap p [expr {$stack_x + 2.6}] 2.0 [expr {$stack_x + 3.02}] 31.6
     rect metal1 [expr {$stack_x + 2.03}] 2.5 [expr {$stack_x + 2.6}] 31.5
     mcon $stack_x [expr {$sink_y - 1.275}]
@@ -210,7 +207,7 @@ proc wardref_draw_nmos {} {
         track $y $xs 0.3 metal2 $net
     }
 
-    # VSS shields over the whole row, tied to the dummy strips, three reaching on to the RS shield and the stack
+    # VSS shields over the whole row, tied to the dummy strips, three reaching on to the VSS side column and the stack
     array set shield_end [list mirror,-1.875 $column(VSS) sink,-4.875 $column(VSS)]
     set shield_end(sink,-1.875) [expr {$stack_x + 2.145}]
     foreach role {sink mirror} {
@@ -240,7 +237,7 @@ proc wardref_draw_nmos {} {
     }
 
     # bottom pins
-    edge_pin $cell RS [lindex $slot_x 16] [expr {$mirror_y - 2.475}] 0
+    edge_pin $cell PG [lindex $slot_x 16] [expr {$mirror_y - 2.475}] 0
     via 1 [lindex $slot_x 2] 0.6
     edge_pin $cell VSS [lindex $slot_x 2] 0.6 0
     set ::wardref_size($cell) [list $width $height]

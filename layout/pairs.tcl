@@ -10,14 +10,14 @@ proc wardref_draw_pair {index} {
     set map {
         {D low {VSS 0.32 DX 1.67}
             {DUMMY2 MD_EXT4 MD_EXT5 MD_EXT6 MD_EXT7 MD_EXT8 DUMMY3}}
-        {F low {VSS 0.475 VREF 0.935 VSS 1.395 FX 1.855 VDD 2.315 VSS 2.775}
+        {F low {VSS 0.475 VREF 0.935 VSS 1.395 FS 1.855 VDD 2.315 VSS 2.775}
             {DUMMY4 MF_EXT0 MF_EXT1 MF_EXT2 MF_EXT3 MF_EXT4 MF MF_EXT5 MF_EXT6 MF_EXT7 MF_EXT8 DUMMY5}}
         {D high {DX -0.3 VSS 1.6}
             {DUMMY0 MD_EXT0 MD_EXT1 MD MD_EXT2 MD_EXT3 DUMMY1}}
     }
     set rows [lreverse $map]
     set kinds {D {nfet_01v8 2 4} F {nfet_01v8_lvt 3.25 2}}
-    set drains {MD DN MD_EXT DX MF VDD MF_EXT FX}
+    set terminals {MD {VSS DN} MD_EXT {VSS DX} MF {VREF VDD} MF_EXT {FS VDD}}
     set device_gap 0.3
 
     # Facing gate contacts of neighbouring rows need 1.19 between the diffusions to keep their npc 0.27 apart.
@@ -39,13 +39,13 @@ proc wardref_draw_pair {index} {
     set top_tap [list [expr {$top_diff + 0.62}] [expr {$top_diff + 0.96}]]
     set height [snap [expr {[lindex $top_tap 1] + 0.16}]]
 
-    # columns: DX, VSS and the DN pin left of the array, the VREF, VDD and FX pins right of it (VREF leaves
-    # downward and VDD upward in one column, so that VDD keeps away from FX)
+    # columns: DX, VSS and the DN pin left of the array, the VREF and VDD pins right of it in one column (VREF
+    # leaves downward and VDD upward, and FS passes between them to the switch SF beyond)
     set left 1.68
     set right [expr {$left + $span}]
     set centre [expr {$left + $span / 2.0}]
     lassign [lmap offset {0.32 0.78 1.28} {expr {$left - $offset}}] dx_x vss_x dn_x
-    lassign [lmap offset {0.36 0.36 1.44} {expr {$right + $offset}}] vref_x vdd_x fx_x
+    lassign [lmap offset {0.36 0.36 0.9} {expr {$right + $offset}}] vref_x vdd_x follower_switch_x
     set width [snap [expr {$right + 1.84}]]
 
     # substrate taps along the bottom and top edges
@@ -87,7 +87,7 @@ proc wardref_draw_pair {index} {
             } else {
                 lappend bar_x {*}[dict get $device gate_x]
                 set bar_y [dict get $device bar]
-                set strip_nets [list [dict get {D VSS F VREF} $kind] [dict get $drains [regsub {[0-9]+$} $name {}]]]
+                set strip_nets [dict get $terminals [regsub {[0-9]+$} $name {}]]
 
                 # F units alternate so that like nets face each other across every gap
                 if {$kind eq "F" && $slot % 2 == 0} {set strip_nets [lreverse $strip_nets]}
@@ -121,19 +121,29 @@ proc wardref_draw_pair {index} {
     }
     tag xvg${index}_DN metal1 $band_x0 [lindex $band 0] [expr {$band_x0 + 0.4}] [lindex $band 1]
 
-    # switch SD under the diode unit MD: its drain runs straight up into MD's drain, its gate down to the ACT pin
+    # Switch SD under the diode unit MD, its drain straight up into MD's drain, and SF right of the F row, its
+    # diffusion between the VREF and FS tracks. Each gate runs down to an ACT pin of its own.
     set lower_dx [level $lower_tracks DX]
+    set vref_y [level $middle_tracks VREF]
     set switch [mos_side SD nfet_01v8 1 0.15 [expr {$diode_drain - 0.585}] [expr {$switch_y - 0.44}] low]
+    set follower_switch [mos_side SF nfet_01v8 1 0.15 $follower_switch_x [expr {$vref_y - 0.6}] low]
     lassign [dict get $switch strips] switch_dx switch_dn
-    strip_to $switch_dx [dict get $switch diff] $lower_dx
-    via 1 $switch_dx $lower_dx
-    dict lappend points [list DX $lower_dx] $switch_dx
     riser $switch_dn [lindex [dict get $switch diff] 1] $lower_y
-    set act_x [lindex [dict get $switch centres] 0 0]
-    set act_y [expr {([lindex [dict get $switch bar] 0] + [lindex [dict get $switch bar] 1]) / 2.0 - 0.045}]
-    via 1 $act_x $act_y
+    foreach {device strip_x net track_y} [list $switch $switch_dx DX $lower_dx \
+        $follower_switch [lindex [dict get $follower_switch strips] 0] VREF $vref_y \
+        $follower_switch [lindex [dict get $follower_switch strips] 1] FS [level $middle_tracks FS]] {
+        strip_to $strip_x [dict get $device diff] $track_y
+        via 1 $strip_x $track_y
+        dict lappend points [list $net $track_y] $strip_x
+    }
+    foreach device [list $switch $follower_switch] {
+        set act_x [lindex [dict get $device centres] 0 0]
+        set act_y [expr {([lindex [dict get $device bar] 0] + [lindex [dict get $device bar] 1]) / 2.0 - 0.045}]
+        via 1 $act_x $act_y
+        edge_pin $cell ACT $act_x $act_y 0
+    }
 
-    # Every VSS track runs into the VSS column, and the one above VREF follows VREF out to keep FX off VREF where
+    # Every VSS track runs into the VSS column, and the one above VREF follows VREF out to keep FS off VREF where
     # VREF turns down. The pin columns are 0.4 wide, so tracks end at their far edge.
     dict for {key xs} $points {
         lassign $key net track_y
@@ -142,23 +152,21 @@ proc wardref_draw_pair {index} {
             via 1 $vss_x $track_y
         }
     }
-    set vref_y [level $middle_tracks VREF]
     set upper_dx [level $upper_tracks DX]
     foreach {net track_y column} [list DX $lower_dx $dx_x DX $upper_dx $dx_x VREF $vref_y $vref_x \
-        VSS [level $middle_tracks VREF 4] $vref_x FX [level $middle_tracks FX] $fx_x \
-        VDD [level $middle_tracks VDD] $vdd_x] {
+        VSS [level $middle_tracks VREF 4] $vref_x VDD [level $middle_tracks VDD] $vdd_x] {
         dict lappend points [list $net $track_y] [expr {$net eq "DX" ? $column : $column + 0.04}]
     }
     via 1 $dx_x $lower_dx
     via 1 $dx_x $upper_dx
-    # FX narrow, and VDD beside it, to keep the switched drain's load near the schematic's
+    # FS narrow, and VDD beside it, to keep the switched source's load near the schematic's
     dict for {key xs} $points {
-        track [lindex $key 1] $xs [expr {[lindex $key 0] eq "FX" ? 0.16 : [lindex $key 0] eq "VDD" ? 0.2 : 0.32}]
+        lassign $key net track_y
+        track $track_y $xs [expr {$net eq "FS" ? 0.16 : $net eq "VDD" ? 0.2 : 0.32}] metal2 \
+            [expr {$net in {DX FS} ? "xvg${index}_$net" : ""}]
     }
     riser $dx_x [expr {$lower_dx - 0.16}] [expr {$upper_dx + 0.16}] 0.32
     riser $vss_x [lindex $bottom_tap 0] [lindex $top_tap 1] 0.32
-    tag xvg${index}_DX metal2 [expr {$switch_dx - 0.16}] [expr {$lower_dx - 0.16}] [expr {$switch_dx + 0.16}] \
-        [expr {$lower_dx + 0.16}]
 
     # one lvtn block over the F row, dummies included, 0.18 beyond the gates like the generator's own
     set lvt [list [expr {$left + 0.11}] [expr {$middle_y - 0.18}] [expr {$right - 0.11}] \
@@ -167,10 +175,8 @@ proc wardref_draw_pair {index} {
 
     # pins
     edge_pin $cell VSS $vss_x $bottom_tap_y 0 1
-    edge_pin $cell ACT $act_x $act_y 0
     edge_pin $cell VREF$index $vref_x [expr {$vref_y + 0.16}] 0
     edge_pin $cell xvg${index}_DN $dn_x [expr {$band_y - 0.16}] $height
     edge_pin $cell VDD $vdd_x [expr {[level $middle_tracks VDD] - 0.16}] $height
-    edge_pin $cell xvg${index}_FX $fx_x [expr {[level $middle_tracks FX] - 0.16}] $height
     set ::wardref_size($cell) [list $width $height]
 }

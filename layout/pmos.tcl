@@ -86,7 +86,6 @@ proc wardref_draw_pmos {} {
         c D1 xvg1_DA xvg1_DAX xvg1_DN
         d D2 xvg2_DA xvg2_DAX xvg2_DN
     }
-    set followers {SF1 xvg1_FX SF2 xvg2_FX}
 
     # floorplan (um)
     lassign {4.85 16.94 5.81 1.19 0.3} unit_pitch bias_pitch cascode_pitch switch_pitch gate_gap
@@ -99,21 +98,15 @@ proc wardref_draw_pmos {} {
     set channel_top [expr {$band_top + $gate_gap - 0.25}]
     set array_y [expr {$band_top + 2 * $gate_gap + [dict get [pair_plan 0 2 0 0] top]}]
     set switch_y [expr {$band_top - $switch_height}]
-    set follower_y [expr {$switch_y - $gate_gap - $switch_height}]
     set pins {}
 
-    # Cascodes, switches under the risers and followers facing them. The cascode gates stay in li for the strips
-    # to cross.
-    lassign {} cascode_devices switch_devices follower_devices
+    # cascodes, and switches under the risers; the cascode gates stay in li for the strips to cross
+    lassign {} cascode_devices switch_devices
     foreach {letter suffix unit extension drain} $groups step {0 1 2 3} {
         set x [expr {$switch_x + $step * $switch_pitch}]
         lappend cascode_devices [mos_side MC$suffix pfet_01v8 10 1 [expr {$cascode_x + $step * $cascode_pitch}] \
             $band_y high nf 4 viagate 0]
         lappend switch_devices [mos_side SP$suffix pfet_01v8 3 0.25 $x $switch_y low]
-        if {$step < 2} {
-            set name [lindex $followers [expr {2 * $step}]]
-            lappend follower_devices [mos_side $name pfet_01v8 3 0.25 $x $follower_y high]
-        }
     }
     lassign [dict get [lindex $cascode_devices 0] bar] bar_low bar_high
     set pc_y [expr {($bar_low + $bar_high) / 2.0}]
@@ -150,24 +143,9 @@ proc wardref_draw_pmos {} {
 
     # ACTB strap
     set actb_x [expr {$switch_x + 2 * $switch_pitch + 0.75}]
-    set actb_low [lindex [dict get [lindex $follower_devices 0] bar] 0]
-    set actb_high [lindex [dict get [lindex $switch_devices 0] bar] 1]
+    lassign [dict get [lindex $switch_devices 0] bar] actb_low actb_high
     rect metal1 [expr {$switch_x + 0.3}] $actb_low [expr {$switch_x + 4 * $switch_pitch - 0.3}] $actb_high
-    riser $actb_x [expr {$pin_y - 0.16}] $actb_high 0.3
-    tag ACTB metal1 [expr {$actb_x - 0.15}] $actb_low [expr {$actb_x + 0.15}] $actb_high
-
-    # follower drains and supply jumper
-    set jumper_y [expr {$follower_y + 1.8}]
-    foreach {name drain} $followers device $follower_devices {
-        lassign [dict get $device strips] source_x drain_x
-        lassign [dict get $device diff] diff_low diff_high
-        riser $drain_x [expr {$pin_y - 0.15}] $diff_high
-        tag $drain metal1 [expr {$drain_x - 0.115}] $diff_low [expr {$drain_x + 0.115}] $diff_high
-        via 1 $source_x $jumper_y
-        lappend switched $drain $drain_x
-    }
-    track $jumper_y [list $vdd_x $source_x]
-    via 1 $vdd_x $jumper_y
+    riser $actb_x [expr {$pin_y - 0.16}] $actb_high 0.3 metal1 ACTB
 
     # The upper pair of mirror rows is the mirror image of the lower pair, so that both have the same row spacing,
     # and the dummy rows at the top and bottom are mirror images too.
@@ -237,8 +215,7 @@ proc wardref_draw_pmos {} {
     # VDD riser
     lassign [dict get $guard tap] guard_low guard_high
     rect metal1 $array_right $guard_low $vdd_x $guard_high
-    riser $vdd_x [expr {$pin_y - 0.16}] $guard_high 0.3
-    tag VDD metal1 [expr {$vdd_x - 0.15}] [expr {$array_y - 1.0}] [expr {$vdd_x + 0.15}] [expr {$array_y - 0.5}]
+    riser $vdd_x [expr {$pin_y - 0.16}] $guard_high 0.3 metal1 VDD
     via 1 $vdd_x [dict get $channel VDD]
     lappend pins VDD $vdd_x
 
@@ -276,8 +253,7 @@ proc wardref_draw_pmos {} {
     rect metal1 [expr {$bias_x + 0.4}] [lindex $first 0] [expr {$pc_x + 0.15}] [lindex $first 1]
     rect metal1 [expr {$bias_x + 0.49}] [lindex $second 0] [expr {$pc_x + 0.15}] [lindex $third 1]
     rect metal1 [expr {$bias_x + 0.49}] [lindex $fourth 0] [expr {$pc_x + 0.15}] [lindex $fifth 1]
-    riser $pc_x [expr {$pin_y - 0.16}] [expr {$pc_y + 0.17}] 0.3
-    tag PC metal1 [expr {$pc_x - 0.15}] [lindex $first 1] [expr {$pc_x + 0.15}] [lindex $second 0]
+    riser $pc_x [expr {$pin_y - 0.16}] [expr {$pc_y + 0.17}] 0.3 metal1 PC
     lappend pins PC $pc_x
 
     riser $spine [expr {[lindex [dict get [lindex $bias_plans 0] tap] 0] + 0.08}] \
@@ -297,13 +273,11 @@ proc wardref_draw_pmos {} {
     lassign [dict get $bias_switch diff] diff_low diff_high
     set jog_y [expr {($diff_low + $diff_high) / 2.0}]
     riser $pcx_x [expr {$jog_y - 0.15}] [expr {$pcx_top + 0.16}] 0.3
-    rect metal1 [expr {$pcx_x - 0.15}] [expr {$jog_y - 0.15}] [expr {$source_x + 0.115}] [expr {$jog_y + 0.15}]
-    tag xcore_PCX metal1 [expr {$pcx_x - 0.15}] [expr {$jog_y - 0.15}] [expr {$pcx_x + 0.15}] [expr {$jog_y + 0.15}]
+    rect metal1 [expr {$pcx_x - 0.15}] [expr {$jog_y - 0.15}] [expr {$source_x + 0.115}] [expr {$jog_y + 0.15}] \
+        xcore_PCX
     riser $drain_x $diff_high [expr {[lindex $first 0] + 0.1}]
-    lassign [dict get $bias_switch gate_low] gate_low gate_high
     set act_x [lindex [dict get $bias_switch centres] 0 0]
-    riser $act_x [expr {$pin_y - 0.16}] $gate_high 0.29
-    tag ACT metal1 [expr {$act_x - 0.145}] $gate_low [expr {$act_x + 0.145}] $gate_high
+    riser $act_x [expr {$pin_y - 0.16}] [lindex [dict get $bias_switch gate_low] 1] 0.29 metal1 ACT
     lappend pins ACT $act_x
 
     # substrate tap
@@ -312,8 +286,8 @@ proc wardref_draw_pmos {} {
     tag VSS metal1 [expr {$vss_x - 0.2}] $diff_low [expr {$vss_x + 0.2}] $diff_high
     lappend pins VSS $vss_x
 
-    # pins, the switched ones right of VDD
-    foreach {net x} [list {*}$pins {*}$switched ACTB $actb_x] {edge_pin $cell $net $x $pin_y 0 1}
+    # pins, ACTB right of VDD
+    foreach {net x} [list {*}$pins ACTB $actb_x] {edge_pin $cell $net $x $pin_y 0 1}
 
     # n-well over every pfet
     set height [snap [expr {$guard_high + 0.2}]]

@@ -18,12 +18,11 @@ set rows {
     {{wardref_pmos xpmos 3.2}}
 }
 
-# The channel above each row but the top one, tracks from the bottom up. FX1 lies between FX2 and ACTB, off VDD,
-# which keeps VREF1's excursion after a MODE edge within 5 mV of the schematic's (runs/excursion_attempts.md).
+# the channel above each row but the top one, tracks from the bottom up
 set channels {
     {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
     {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}
-    {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD xvg2_FX xvg1_FX ACTB VDD}
+    {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD ACTB VDD}
 }
 set pitch 0.8
 
@@ -69,10 +68,22 @@ proc attach {channel net x y} {
     dict lappend ::span $channel,$net $x
 }
 
-# a metal4 plate wire down to a track of net in channel
-proc plate_tap {channel net x y} {
-    via 3 $x $y
-    patch metal3 $x $y 0.35
+# a kit MiM capacitor, size um square, with its lower left corner at (x, y)
+proc capacitor {name size x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+}
+
+# A plate's tab, 1 wide in metal3 for a bottom plate or in metal4 for a top plate, from a point on the plate to
+# (x, y), and down from there to a track of net in channel. A top plate's tap keeps 1.6 from the bottom plate's
+# metal3 (capm.2b).
+proc plate_tab {channel net layer from_x from_y x y} {
+    rect $layer [expr {min($from_x, $x) - 0.5}] [expr {min($from_y, $y) - 0.5}] [expr {max($from_x, $x) + 0.5}] \
+        [expr {max($from_y, $y) + 0.5}]
+    if {$layer eq "metal4"} {
+        via 3 $x $y
+        patch metal3 $x $y 0.35
+    }
     via 2 $x $y
     attach $channel $net $x $y
 }
@@ -122,36 +133,40 @@ set cf_top [expr {$height - 0.1 - $cf_h}]
 set cf_bottom [expr {$cf_top - 3.0 - $cf_h}]
 set strap [expr {$cf_bottom + $cf_h + 1.5}]
 foreach row_bottom [list $cf_bottom $cf_top] names {{XCF1 XCF2 XCF3} {XCF4 XCF5 XCF6}} {
-    foreach name $names column {0 1 2} {
-        set x [um [expr {$cf_x + $column * $cf_w}]]
-        box $x [um $row_bottom] $x [um $row_bottom]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 30
-    }
+    foreach name $names column {0 1 2} {capacitor $name 30 [expr {$cf_x + $column * $cf_w}] $row_bottom}
 
     # the row's bottom plate out to the VSS riser at the cell's left edge
-    rect metal3 0.4 [expr {$row_bottom + 2.0}] [expr {$cf_x + 0.1}] [expr {$row_bottom + 3.0}]
-    via 2 0.8 [expr {$row_bottom + 2.5}]
-    attach 2 VSS 0.8 [expr {$row_bottom + 2.5}]
+    plate_tab 2 VSS metal3 [expr {$cf_x - 0.4}] [expr {$row_bottom + 2.5}] 0.8 [expr {$row_bottom + 2.5}]
 }
 foreach column {0 1 2} {
     riser [expr {$cf_x + $column * $cf_w + 15.0}] [expr {$cf_bottom + 29.9}] [expr {$cf_top + 0.5}] 2.0 metal4
 }
-set island [expr {$cf_x + 3 * $cf_w + 1.9}]
-rect metal4 [expr {$cf_x + 14.0}] [expr {$strap - 0.5}] [expr {$island + 0.4}] [expr {$strap + 0.5}]
-plate_tap 1 VREF2 $island $strap
+plate_tab 1 VREF2 metal4 [expr {$cf_x + 14.5}] $strap [expr {$cf_x + 3 * $cf_w + 1.9}] $strap
 
 # C0 at the top right, bottom plate (K) by a metal3 tab and top plate (VDD) by a metal4 tab to their risers
 set c0_x 101.0
 set c0_y [expr {$height - 25.0}]
-box [um $c0_x] [um $c0_y] [um $c0_x] [um $c0_y]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC0 w 20 l 20
-rect metal3 [expr {$c0_x + 21.0}] [expr {$c0_y + 2.0}] 128.4 [expr {$c0_y + 3.0}]
-via 2 128.0 [expr {$c0_y + 2.5}]
-attach 0 K 128.0 [expr {$c0_y + 2.5}]
 set c0_tab [expr {$c0_y + 22.2}]
-rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] [expr {$c0_tab + 0.5}]
-rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_tab - 0.5}] 127.6 [expr {$c0_tab + 0.5}]
-plate_tap 2 VDD 127.2 $c0_tab
+capacitor XC0 20 $c0_x $c0_y
+plate_tab 0 K metal3 [expr {$c0_x + 21.5}] [expr {$c0_y + 2.5}] 128.0 [expr {$c0_y + 2.5}]
+rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] $c0_tab
+plate_tab 2 VDD metal4 [expr {$c0_x + 5.5}] $c0_tab 127.2 $c0_tab
+
+# Cr over the NMOS array's left end, bottom plate (VSS) by a metal3 tab and top plate (VREF1) by a metal4 tab up
+# into channel 1, where VREF1's track lies below the switched ones
+lassign [list 1.6 [expr {[lindex $::channel_y 1] + 0.9}]] cr_x cr_tab
+set cr_y [expr {$cr_tab - 1.6 - 22.4}]
+capacitor XCR1 22 $cr_x $cr_y
+plate_tab 1 VSS metal3 [expr {$cr_x + 8.0}] [expr {$cr_y + 21.5}] [expr {$cr_x + 8.0}] [expr {$cr_tab - 0.8}]
+plate_tab 1 VREF1 metal4 [expr {$cr_x + 11.0}] [expr {$cr_y + 21.5}] [expr {$cr_x + 11.0}] $cr_tab
+
+# CX over channel 0 between the control block's RS and ACT pins, top plate (PG) by a metal4 tab down to the PG
+# track and bottom plate (ACTB) by a metal3 tab out to the ACTB track
+lassign [list 110.0 [lindex [tracks 0 PG] 0] [lindex [tracks 0 ACTB] 0]] cx_x pg_y actb_y
+set cx_y [expr {$pg_y + 1.6}]
+capacitor XCX 3 $cx_x $cx_y
+plate_tab 0 PG metal4 [expr {$cx_x + 1.7}] [expr {$cx_y + 1.5}] [expr {$cx_x + 1.7}] $pg_y
+plate_tab 0 ACTB metal3 [expr {$cx_x + 5.0}] $actb_y [expr {$cx_x + 5.6}] $actb_y
 
 # tracks over their points, supplies across the cell, VREF1 and VREF2 out to their ports
 dict lappend ::span 1,VREF1 0.2

@@ -20,7 +20,7 @@ PAIR_MAP = ["xDDdDDx",
 
 def _devices(rows, swap=None):
     nets = {"D": ("xvg1_DN", "VSS", "xvg1_DX"), "d": ("xvg1_DN", "VSS", "xvg1_DN"),
-            "F": ("xvg1_DN", "VREF1", "xvg1_FX"), "f": ("xvg1_DN", "VREF1", "VDD")}
+            "F": ("xvg1_DN", "VDD", "xvg1_FS"), "f": ("xvg1_DN", "VDD", "VREF1")}
     devices = []
     for row, line in enumerate(rows):
         pitch = 5.0 if "D" in line else 3.0

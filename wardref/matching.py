@@ -20,7 +20,7 @@ CENTROID_UM = 0.1
 ROW_UM = 0.05
 SLACK_UM = 0.01
 
-# group: device: (model, gate, source, unit drain, extension drain)
+# group: device: (model, gate, the net all its units share, the unit's own net, the extensions' own net)
 GROUPS = {
     "mirror": {
         "MPA": ("pfet_01v8", "PG", "VDD", "xcore_PA", "xcore_PAX"),
@@ -30,17 +30,17 @@ GROUPS = {
     },
     "nmos": {
         "M11": ("nfet_01v8", "NG", "VSS", "NG", "xcore_N11X"),
-        "M12": ("nfet_01v8", "NG", "RS", "PG", "xcore_N12X"),
+        "M12": ("nfet_01v8", "NG", "PG", "RS", "xcore_N12S"),
         "MS1": ("nfet_01v8", "NG", "VSS", "VREF1", "xvg1_SX"),
         "MS2": ("nfet_01v8", "NG", "VSS", "VREF2", "xvg2_SX"),
     },
     "pair1": {
         "MD": ("nfet_01v8", "xvg1_DN", "VSS", "xvg1_DN", "xvg1_DX"),
-        "MF": ("nfet_01v8_lvt", "xvg1_DN", "VREF1", "VDD", "xvg1_FX"),
+        "MF": ("nfet_01v8_lvt", "xvg1_DN", "VDD", "VREF1", "xvg1_FS"),
     },
     "pair2": {
         "MD": ("nfet_01v8", "xvg2_DN", "VSS", "xvg2_DN", "xvg2_DX"),
-        "MF": ("nfet_01v8_lvt", "xvg2_DN", "VREF2", "VDD", "xvg2_FX"),
+        "MF": ("nfet_01v8_lvt", "xvg2_DN", "VDD", "VREF2", "xvg2_FS"),
     },
 }
 UNITS = 10
@@ -169,13 +169,13 @@ def classify(devices):
             continue
         gate, source, drain, _ = device.nets
         for group, members in GROUPS.items():
-            for name, (model, want_gate, want_source, unit, extension) in members.items():
+            for name, (model, want_gate, shared, unit, extension) in members.items():
                 if device.model != model or gate != want_gate:
                     continue
                 ends = {source, drain}
-                if ends == {want_source, unit}:
+                if ends == {shared, unit}:
                     found[group][name].insert(0, device)
-                elif ends == {want_source, extension}:
+                elif ends == {shared, extension}:
                     found[group][name].append(device)
     return found
 
