@@ -78,7 +78,7 @@ runs/montecarlo_samples.csv). The bench column names the bench of signoff/wardre
 
 .. include:: datasheet_table.rst
 
-The layout is 128.8 um by 137.5 um, 17,716 um2 (the area goal of signoff/wardref_layout.toml,
+The layout is 128.8 um by 135.9 um, 17,510 um2 (the area goal of signoff/wardref_layout.toml,
 runs/signoff_layout_run.txt). Its DRC is clean in both decks, it matches its schematic, its LEF abstract is true to
 it, and Magic's antenna check with the kit's rules finds no violation (``make antenna``).
 

@@ -98,14 +98,15 @@ The reference is drawn as one cell in four rows with a channel of metal1 tracks 
 layout/control.tcl, drawn with the helpers of layout/draw.tcl). From the top: the PMOS array (MPA, MPB, both MPD
 copies as a 6 by 12 array with their units as a cross-quad at the centre and a row of dummies at its top and bottom,
 MB, the cascodes and the pfet switches, in one n-well), the two threshold pairs (D above and below F in three rows,
-one lvt block over each F row), the NMOS array (M11, M12, both sinks in two rows with their units as a cross-quad,
-MBN and the switches), and R1 with the start-up and range block. The six Cf units lie over the PMOS array and the
-pairs, their bottom plates on VSS, and C0 beside them. Every matched group is common-centroid in both axes for its
-ten-unit devices, which tests/test_matching.py checks on Magic's extraction of the cell, together with the dummies
-at every row's ends and between the mirror and its well's edge, and the device list against the schematic. Each
-track spans only its own pins, VREF1, VREF2 and both D nodes run between VSS tracks, and the switched nets are kept
-off the quiet ones. The cell is 128.8 um by 137.5 um, 17,716 um2 (wardref.area_um2, the area goal of
-signoff/wardref_layout.toml, runs/signoff_layout_run.txt), against the planned 20,000 um2.
+one lvt block over each F row, the source switch SF beside it), the NMOS array (M11, M12, both sinks in two rows
+with their units as a cross-quad, MBN and the switches), and R1 with the start-up and range block. The six Cf units
+lie over the PMOS array and the pairs, their bottom plates on VSS, and C0 beside them; Cr lies over the NMOS array's
+left end and CX over the channel above the start-up and range block. Every matched group is common-centroid in both
+axes for its ten-unit devices, which tests/test_matching.py checks on Magic's extraction of the cell, together with
+the dummies at every row's ends and between the mirror and its well's edge, and the device list against the
+schematic. Each track spans only its own pins, VREF1, VREF2 and both D nodes run between VSS tracks, and the
+switched nets are kept off the quiet ones. The cell is 128.8 um by 135.9 um, 17,510 um2 (wardref.area_um2, the area
+goal of signoff/wardref_layout.toml, runs/signoff_layout_run.txt), against the planned 20,000 um2.
 signoff/wardref_layout.toml finds zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and
 a LEF abstract true to the layout, and its function row is met at every corner and supply on the extracted layout.
 `make antenna` runs Magic's antenna check with the kit's rules and finds no violation. doc/wardref_layout.png is
@@ -175,5 +176,5 @@ it needs matplotlib (`pip install -e ".[datasheet]"`).
 
 signoff/pending lists what is not built or not met, and CI prints it. Every row of the specification and every
 project row is met at every corner and supply on the extracted layout. Two items are open: the antenna check, which
-signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,260 lines against
+signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,252 lines against
 fewer than the first drawing's 1,168. Only a run whose last line is SIGNOFF PASS is signed off.
