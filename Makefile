@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 300
 
 .PHONY: all netlists layout test antenna matching check signoff function bench sweep-temp montecarlo record record-layout record-schematic crossings \
-	design-failures model-fault release datasheet clean
+	charge design-failures model-fault release datasheet clean
 
 all: netlists layout
 
@@ -140,6 +140,19 @@ crossings: netlists layout
 	  signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings 2>&1; \
 	  s2=$$?; echo; echo "exit status: schematic $$s1, extracted $$s2"; } > runs/crossings.txt; cat runs/crossings.txt; \
 	grep -q "exit status: schematic 0, extracted 0" runs/crossings.txt
+
+# the charge that each range switch moves at a MODE edge, on the schematic with its estimated wire loads, with each
+# corner's table of terminals; recorded whatever the verdict
+CHARGE := signoff sim sweeps/charge.toml charge --corner tt,ss_cold,ff_hot --schematic -D wires=wired \
+	--out build/signoff/charge
+
+charge: netlists
+	@mkdir -p runs
+	@( echo "Written by make charge from $(CHARGE), $$(date -u +%F). Schematic with the estimated wire loads."; echo; \
+	  $(CHARGE) 2>&1; status=$$?; \
+	  for log in build/signoff/charge/spec/charge/*/post.log; do [ -f $$log ] || continue; \
+	    echo; echo "$$(basename $$(dirname $$log)):"; echo; sed 's/^/    /' $$log; done; exit $$status ) \
+	  > runs/charge_schematic.txt; status=$$?; cat runs/charge_schematic.txt; exit $$status
 
 design-failures: netlists
 	bash runs/design_failures.sh

@@ -5,7 +5,7 @@ wardref is a dual-output nanowatt voltage reference for SKY130 (sky130A, 1.8 V d
 subthreshold current core biases two identical threshold-difference generators. Each generator runs an
 nfet_01v8 diode D from a mirrored copy of the core current and follows its gate with an nfet_01v8_lvt source
 follower F, so each output is the threshold difference of the two device types plus a PTAT term set by their
-current-density ratio. VREF1 serves a wake-up comparator. VREF2 has its own 10.9 pF MIM filter and serves an
+current-density ratio. VREF1 serves a wake-up comparator. VREF2 has its own 14.5 pF MIM filter and serves an
 acquisition ADC, so comparator kickback stays off the ADC reference. MODE selects a sleep range of about 15 nA a
 branch or an active range at ten times that, with every current density kept, so the nominal circuit's outputs do
 not move between the ranges (each part steps by its own mismatch, see Range change). There is no trim.
@@ -37,10 +37,10 @@ Pins
      - CMOS level from the VDD domain; high selects the active range, low the sleep range
    * - VREF1
      - output
-     - reference for the wake-up comparator, about 127 mV, high impedance, no capacitor of its own
+     - reference for the wake-up comparator, about 127 mV, high impedance, with 1 pF to VSS inside the cell
    * - VREF2
      - output
-     - reference for the ADC, about 127 mV, with 10.9 pF to VSS inside the cell
+     - reference for the ADC, about 127 mV, with 14.5 pF to VSS inside the cell
 
 Operating conditions
 --------------------

@@ -300,7 +300,7 @@ def startup(root, samples):
     return figure, inputs.read, []
 
 
-EDGE_BEFORE, EDGE_AFTER = 0.05e-3, 0.5e-3
+EDGE_BEFORE, EDGE_AFTER = 0.02e-3, 0.1e-3
 
 
 def function_run(path):
@@ -312,7 +312,7 @@ def function_run(path):
             raise NotDrawn(f"{shown(path)}: {trace} is not constant, so it gives no edge time; make record writes it")
         edge = float(data[trace][0])
         if edge - EDGE_BEFORE < data["time"][0] or edge + EDGE_AFTER > data["time"][-1]:
-            raise NotDrawn(f"{shown(path)}: the run does not cover 0.05 ms before to 0.5 ms after the edge at "
+            raise NotDrawn(f"{shown(path)}: the run does not cover {EDGE_BEFORE * 1e6:g} us before to {EDGE_AFTER * 1e6:g} us after the edge at "
                            f"{edge * 1e3:g} ms; make record writes it")
         edges.append(edge)
     return data, edges

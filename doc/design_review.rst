@@ -6,7 +6,8 @@ against the wardref specification added two cases (S1 and S2). The drawing plan 
 (findings 9 to 13), and the first circuit's own runs gave five repairs (C1 to C5) and one case at the crossings of
 the ranges (X1). The model's plan was reviewed before the model was written (findings 14 to 18). The first drawing, signed off,
 was reviewed with its GDS, its extraction and its benches (findings 19 to 27), and so was the plan of the second
-drawing (findings 28 to 31). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
+drawing (findings 28 to 31). The second drawing was reviewed in turn (findings 32 to 35), and so were the plans of
+the range change and the power-down (findings 36 to 40, of which 38 to 40 belong to the power-down, not built yet). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
 or run that covers it. The failing cases of findings 1 to 13 quote the reviews' own arithmetic. Figures of this
 circuit come from the extracted layout (runs/corners.md) unless a row names the schematic (runs/schematic.md,
 with the estimated wire loads, and runs/design_failures.txt). No limit was eased.
@@ -336,3 +337,51 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
      - No sigma row; the kickback bench fixes 100 kHz and 15 fF; the well distance is a minimum with dummies
        between, a dummy row above and below the mirror and a dummy at each row's ends.
      - benches/kickback.sp, layout/pmos.tcl, and the well-dummies check of tests/test_matching.py.
+   * - 32
+     - A range change threw both outputs. On the second drawing VREF1 dipped 33 to 45 mV after the edge to the
+       active range and rose 52 to 66 mV after the return, leaving 0.1 to 0.2 V at ss_cold and 1.5 V, and VREF2
+       moved 2.0 to 6.3 mV for about 100 us. The extensions' switched drains carried charge into VREF and into the
+       core's lines at each edge, and the core's share recovered at the sleep current.
+     - serious
+     - The follower extensions keep their drains on VDD and are switched at their sources, and so are the M12
+       extensions, whose drains stay on PG. 0.55 pF on VREF1 takes what charge is left, and 20 fF from ACTB to PG
+       balances the M12 sources' charge on PG (doc/mode_edge_excursion.rst).
+     - Rows mode_excursion_vref1 (at most 15 mV) and mode_excursion_vref2 (at most 2 mV) of
+       signoff/wardref.toml, at every corner and supply on the extracted layout, with stretch rows at 5 and 1 mV,
+       and mode_settle. The planted fault tests/faults/m12_drain_switch.patch puts the M12 switch back at the
+       drains.
+   * - 33
+     - The cell cannot be turned off, so a shelved monitor still draws about 106 nA at tt.
+     - moderate
+     - Not built yet: the power-down with EN and a second start-up trigger is its own piece of work.
+     - signoff/pending (power_down).
+   * - 34
+     - The layout scripts were 1,260 lines against the first drawing's 1,168.
+     - minor
+     - The moved switches and the new capacitors are drawn with the shared helpers (capacitor, plate_tab,
+       mos_side), and the FX tracks and pfet switches are gone: 1,256 lines.
+     - signoff/pending (layout_script_lines), still open.
+   * - 35
+     - The NMOS array's sleep units lie a row apart, so in sleep M11 and each sink match across a row.
+     - minor
+     - None. The matching test's bound of one unit pitch holds, and the sleep-range spread is 2.3 % against 3 %.
+     - tests/test_matching.py; runs/montecarlo_tt.txt.
+   * - 36
+     - A switch moved from an extension's drain to its source moves the charge share to the other edge: an open
+       source refills through the device's own channel from its live drain.
+     - serious
+     - Each extension is switched where its own channel refills the floating node from a rail at the return to
+       sleep: the sinks, diodes and mirrors at their drains (sources on VSS or VDD), the followers at their
+       sources (drains on VDD). Only the M12 sources refill from PG, and CX balances that charge at the same
+       edge. What is left at the edge to the active range is restored at the active current, and on VREF the
+       closing follower sources give about what the closing sink drains take.
+     - The charge table of doc/mode_edge_excursion.rst (``make charge``, runs/charge_schematic.txt) and the
+       excursion rows above.
+   * - 37
+     - Staggered edges pull an output by nine units' current, about 135 nA, for as long as the sink and follower
+       switches of one generator disagree.
+     - serious
+     - SF and SS of each generator share ACT and are both minimum-length nfets, so they change within one gate
+       delay of each other, far under dV C / 135 nA (about 110 ns for 15 mV on VREF1's 1 pF, 210 ns for 2 mV on
+       VREF2's 14.5 pF).
+     - The excursion rows; the function bench drives MODE through a kit inverter with real edges.

@@ -1,59 +1,77 @@
 Excursion of the outputs after a MODE edge
 ==========================================
 
-The function bench prints the largest departure of each output from the level that it held before each MODE
-edge (excursion_up_* after sleep to active, excursion_down_* after active to sleep). At tt and 1.8 V:
+Every subthreshold device is one unit plus nine extensions whose gates stay on their bias lines, and a range change
+connects or disconnects the extensions with a switch. Each switched terminal sits at one voltage in the sleep range
+and another in the active range, so each edge moves charge. The circuit places every switch so that the charge at
+the return to sleep, which the bias lines would restore only at the sleep current, never comes from a live node,
+and so that what the edge to the active range moves is restored at the active current or cancels on the node.
+
+Switch placement
+----------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 20 18 62
 
-   * - Netlist
-     - VREF1 up
-     - VREF1 down
-     - VREF2 up
-     - VREF2 down
-   * - Schematic with its estimated wire loads (runs/schematic_run.txt)
-     - 42.8 mV
-     - 53.2 mV
-     - 3.2 mV
-     - 3.1 mV
-   * - Extracted layout (runs/corners.md)
-     - 38.0 mV
-     - 58.1 mV
-     - 3.4 mV
-     - 5.4 mV
+   * - Extensions
+     - Switch
+     - What moves at each edge
+   * - MPA, MPB, MB (core), MPD (each generator)
+     - at the drain (SPA, SPB, SPD pfet 3/0.25, SB nfet 1/0.15)
+     - Back to sleep the drains rise to VDD through their own channels. To the active range they give their
+       charge to PA, PB, PC and DA.
+   * - M11, MBN (core), MD and the sink MS (each generator)
+     - at the drain (nfet 1/0.15)
+     - Back to sleep the drains fall to VSS through their own channels. To the active range they take their
+       charge from NG, PC, DN and VREF.
+   * - MF, the follower (each generator)
+     - at the source (SF, nfet 2/0.15, drains on VDD)
+     - Back to sleep the sources float up to cut-off (about 0.4 V) on current from VDD, and VREF is left alone.
+       To the active range they give VREF about as much as the closing sink drains take from it.
+   * - M12 (core)
+     - at the source (S12, nfet 1/0.15, drains on PG)
+     - Back to sleep the sources float up to cut-off on current from PG, and CX (20 fF from ACTB, which rises at
+       that edge) gives PG about that charge. To the active range they give their charge to RS, which recovers in
+       tens of nanoseconds at the active current.
 
-Both outputs are back within 1 % long before the mode_settle row's 250 us.
+SF and SS of each generator share ACT and change within a gate delay of each other, so the follower and sink
+extensions never run against each other. VREF1 carries a 0.55 pF MIM capacitor (16 um square) that takes the
+charge left over. A larger one would divide the comparator's kick on VREF1 further than the share of it that
+reaches VREF2 through NG, and the kickback row judges their ratio: 1 pF gave -65.9 dB at ff_hot, 1.5 V on the
+schematic against the row's -66 dB.
 
-Cause in the circuit. It is neither the switches' channel charge nor the order of ACT and ACTB, which differ by
-one inverter delay. It is the charge held on the switched drain nodes. In sleep the follower extensions' drain FX
-sits at VREF, and the sink and diode extensions' drains SX and DX are pulled to VSS by their own devices. When ACT
-rises, SS and SD connect SX and DX at 0 V to VREF and DN, and the charge is shared at once, so VREF1 dips. When
-ACTB rises, SF opens with FX at VDD, and the follower extensions, still biased by DN, empty FX into VREF until FX
-falls to VREF (about 5 us), while only the unit sink, 15 nA, takes the current away, so VREF1 rises. VREF1 carries
-only the comparator's gate and its wiring, so it moves about as much more than VREF2 as its capacitance is smaller
-than Cf.
+Two placements were ruled out. A follower switched at its drain (the earlier circuit) empties the drain, about
+60 fC from VDD to VREF, into VREF after the return to sleep while only the unit sink takes it away, and an M12
+extension switched at its drain dumps that drain into RS, which moves PG and NG for about 100 us at the sleep
+current. Switching M12 at both ends keeps the return to sleep clean, but the floating pair leaks down to RS within
+milliseconds of sleep, and the next edge to the active range then pulls PG down by 147 mV at tt (VREF2 3.3 mV).
+The planted fault tests/faults/m12_drain_switch.patch restores the drain switch and must fail
+mode_excursion_vref2.
 
-Cause in the drawing. The first drawing ran the FX and N11X tracks beside VREF1 across the whole cell, and its
-excursion after the edge to the active range was 76 mV at tt, 63 mV of it drawn coupling, with a peak of 0.2025 V
-outside the output window. The second drawing puts VSS beside VREF1 and keeps every switched net off it, so the
-coupling that is left is a few femtofarads (1.6 fF from VREF1 to FX1 and 3.2 fF to the D node, of 31 fF on VREF1 in
-all, summed from the extracted netlist of the function bench at tt in ``make record``). What still differs from the
-schematic is the wiring's own load. VREF1 carries 31 fF of wire against the schematic's 20 fF estimate, which lowers
-the dip after the edge to the active range, and FX1 carries about 23 fF of drawn wire that the schematic leaves out,
-which raises the excursion after the return to sleep.
+Charge at each edge
+-------------------
 
-As first drawn, the second drawing came within 4.7 mV (up) but 5.1 mV (down) of the schematic. The FX track of
-each F row is now 0.16 um wide and the VDD track beside it 0.2 um, the pair's VDD column stands in line with its
-VREF column (VREF leaves downward, VDD upward) instead of beside the FX column, and FX1's channel track lies
-between FX2 and ACTB instead of beside VDD. That takes FX1's wire from 24.8 to 23.0 fF and its share to VDD from
-7.2 to 5.3 fF, and the excursions are within 4.8 mV (up) and 4.9 mV (down) of the schematic's. The margin is
-small, and the excursion does not move monotonically with any one coupling, so every variant tried is recorded in
-runs/excursion_attempts.md, including the PMOS mirror's bottom dummy row, which alone moved the figure after the
-return to sleep by 0.3 mV.
+``make charge`` (benches/charge.sp, wardref/charge.py, sweeps/charge.toml) runs the function bench's edges on the
+schematic with its estimated wire loads at tt, ss_cold and ff_hot, and integrates each switch's current over each
+edge less the extensions' own current, so each figure is the charge that the kit's devices and the wire loads need
+between the two ranges. It prints the table per terminal and the sum per live node in runs/charge_schematic.txt
+where that run has been made.
 
-Fix. None in the circuit. The excursion is held to the settling time by the mode_settle row, so the wake-up
-comparator must ignore VREF1 for that time after a range change. A capacitor on VREF1 would scale the excursion
-down by its share of the node's capacitance (about a quarter with 0.6 pF of MIM), at the cost of start-up and
-settling time.
+Figures
+-------
+
+The function bench prints the largest departure of each output from its level before each MODE edge, and
+excursion_vref1_mv and excursion_vref2_mv, the worse of the two edges, are judged by rows mode_excursion_vref1
+(at most 15 mV) and mode_excursion_vref2 (at most 2 mV) at every corner and supply. On the schematic with its
+estimated wire loads (``make record-schematic``, runs/schematic.md) the worst are 8.9 mV on VREF1 at ff_hot,
+1.5 V and 1.74 mV on VREF2 at ss_cold_low_rc, 1.5 V, with the follower switch at 1 um; the extracted figures are
+in runs/corners.md (``make record``) and the README's table.
+
+The bench's largest time step is 2 us. With it ten times finer the figures at tt, 1.8 V on the schematic moved
+from 4.54 to 4.30 mV (VREF1, edge to active), 1.41 to 1.48 mV (VREF2), 2.91 to 2.92 mV and 0.54 to 0.52 mV (back
+to sleep), all within 6 % (one unrecorded run of the deck with ``tran 0.2u 12m 0 0.2u``, VREF1 at 1 pF).
+
+A floating node's sleep level decides the next edge's charge. The follower and M12 sources settle at cut-off
+within microseconds and stay there, so the figures do not depend on how long the sleep lasts: a 20 ms sleep gave
+the same figures as the bench's 4 ms at tt and ff_hot.

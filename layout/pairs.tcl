@@ -45,8 +45,8 @@ proc wardref_draw_pair {index} {
     set right [expr {$left + $span}]
     set centre [expr {$left + $span / 2.0}]
     lassign [lmap offset {0.32 0.78 1.28} {expr {$left - $offset}}] dx_x vss_x dn_x
-    lassign [lmap offset {0.36 0.36 0.9} {expr {$right + $offset}}] vref_x vdd_x follower_switch_x
-    set width [snap [expr {$right + 1.84}]]
+    lassign [lmap offset {0.36 0.36 1.5} {expr {$right + $offset}}] vref_x vdd_x follower_switch_x
+    set width [snap [expr {$right + 2.44}]]
 
     # substrate taps along the bottom and top edges
     foreach strip [list $bottom_tap $top_tap] {
@@ -126,7 +126,7 @@ proc wardref_draw_pair {index} {
     set lower_dx [level $lower_tracks DX]
     set vref_y [level $middle_tracks VREF]
     set switch [mos_side SD nfet_01v8 1 0.15 [expr {$diode_drain - 0.585}] [expr {$switch_y - 0.44}] low]
-    set follower_switch [mos_side SF nfet_01v8 1 0.15 $follower_switch_x [expr {$vref_y - 0.6}] low]
+    set follower_switch [mos_side SF nfet_01v8 2 0.15 $follower_switch_x [expr {$vref_y - 0.6}] low]
     lassign [dict get $switch strips] switch_dx switch_dn
     riser $switch_dn [lindex [dict get $switch diff] 1] $lower_y
     foreach {device strip_x net track_y} [list $switch $switch_dx DX $lower_dx \

@@ -152,13 +152,17 @@ plate_tab 0 K metal3 [expr {$c0_x + 21.5}] [expr {$c0_y + 2.5}] 128.0 [expr {$c0
 rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] $c0_tab
 plate_tab 2 VDD metal4 [expr {$c0_x + 5.5}] $c0_tab 127.2 $c0_tab
 
-# Cr over the NMOS array's left end, bottom plate (VSS) by a metal3 tab and top plate (VREF1) by a metal4 tab up
-# into channel 1, where VREF1's track lies below the switched ones
-lassign [list 1.6 [expr {[lindex $::channel_y 1] + 0.9}]] cr_x cr_tab
-set cr_y [expr {$cr_tab - 1.6 - 22.4}]
-capacitor XCR1 22 $cr_x $cr_y
-plate_tab 1 VSS metal3 [expr {$cr_x + 8.0}] [expr {$cr_y + 21.5}] [expr {$cr_x + 8.0}] [expr {$cr_tab - 0.8}]
-plate_tab 1 VREF1 metal4 [expr {$cr_x + 11.0}] [expr {$cr_y + 21.5}] [expr {$cr_x + 11.0}] $cr_tab
+# Cr, the seventh Cf unit and CNG over the NMOS array from its left end, each bottom plate (VSS) by a metal3 tab
+# and top plate by a metal4 tab up into channel 1, where VREF1, NG and VREF2 lie between VSS tracks
+# abutted as Cf's units are, so that their bottom plates merge
+lassign [list [expr {[lindex $::channel_y 1] + 0.9}] 1.6] plate_top x
+foreach {name size net} {XCR1 22 VREF1 XCF7 30 VREF2 XCNG 20 NG XCF8 30 VREF2} {
+    set plate_y [expr {$plate_top - 1.6 - $size - 0.4}]
+    capacitor $name $size $x $plate_y
+    plate_tab 1 VSS metal3 [expr {$x + 5.0}] [expr {$plate_y + $size - 0.5}] [expr {$x + 5.0}] [expr {$plate_top - 0.8}]
+    plate_tab 1 $net metal4 [expr {$x + 8.0}] [expr {$plate_y + $size - 0.5}] [expr {$x + 8.0}] $plate_top
+    set x [expr {$x + $size + $cf_w - 30}]
+}
 
 # CX over channel 0 between the control block's RS and ACT pins, top plate (PG) by a metal4 tab down to the PG
 # track and bottom plate (ACTB) by a metal3 tab out to the ACTB track

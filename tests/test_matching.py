@@ -161,7 +161,7 @@ def test_schematic_list_counts_every_leaf_instance():
     assert count[("pfet_01v8", 10.0, 1.0)] == 16
     assert count[("nfet_01v8_lvt", 3.25, 2.0)] == 20
     assert count[("res_xhigh_po_0p35", None, 62.3)] == 10
-    assert count[("cap_mim_m3_1", 30.0, 30.0)] == 6
+    assert count[("cap_mim_m3_1", 30.0, 30.0)] == 8
 
 
 # the drawn reference
