@@ -3,9 +3,10 @@ Excursion of the outputs after a MODE edge
 
 Every subthreshold device is one unit plus nine extensions whose gates stay on their bias lines, and a range change
 connects or disconnects the extensions with a switch. Each switched terminal sits at one voltage in the sleep range
-and another in the active range, so each edge moves charge. The circuit places every switch so that the charge at
-the return to sleep, which the bias lines would restore only at the sleep current, never comes from a live node,
-and so that what the edge to the active range moves is restored at the active current or cancels on the node.
+and another in the active range, so each edge moves charge. The circuit places every switch so that at the return
+to sleep, which the bias lines would restore only at the sleep current, the floating terminals are refilled from a
+rail and not from a live node, and so that what the edge to the active range moves is restored at the active current
+or cancels on its node.
 
 Switch placement
 ----------------
@@ -32,46 +33,99 @@ Switch placement
    * - M12 (core)
      - at the source (S12, nfet 1/0.15, drains on PG)
      - Back to sleep the sources float up to cut-off on current from PG, and CX (20 fF from ACTB, which rises at
-       that edge) gives PG about that charge. To the active range they give their charge to RS, which recovers in
-       tens of nanoseconds at the active current.
+       that edge) gives PG part of that charge at once. To the active range they give their charge to RS, which
+       recovers in tens of nanoseconds at the active current.
 
 SF and SS of each generator share ACT and change within a gate delay of each other, so the follower and sink
-extensions never run against each other. VREF1 carries a 0.55 pF MIM capacitor (16 um square) that takes the
-charge left over. A larger one would divide the comparator's kick on VREF1 further than the share of it that
-reaches VREF2 through NG, and the kickback row judges their ratio: 1 pF gave -65.9 dB at ff_hot, 1.5 V on the
-schematic against the row's -66 dB.
+extensions never run against each other. What is left is divided by three capacitors: 1 pF on VREF1 (Cr, 22 um
+square), 0.84 pF on NG (CNG, 20 um square) and two more Cf units, 14.5 pF on VREF2 in all. The kickback row judges
+VREF2's share of the comparator's kick over VREF1's own swing, and Cr shrinks the swing while the share reaching
+VREF2 through the sinks' overlap onto NG stays, so CNG and the two Cf units pay for Cr there: with Cr alone the
+kickback figure was -65.9 dB at ff_hot, 1.5 V on the schematic, and it is -68 dB extracted with all three.
+SF is 2 um wide because its drop at the active current lowers the follower extensions' share and moves VREF by a
+fraction of a millivolt with temperature, which the model does not carry; at 4 um VREF1's excursion rose to 16 mV
+on the schematic (ff_hot, 1.5 V, with 0.55 pF on VREF1).
 
-Two placements were ruled out. A follower switched at its drain (the earlier circuit) empties the drain, about
-60 fC from VDD to VREF, into VREF after the return to sleep while only the unit sink takes it away, and an M12
-extension switched at its drain dumps that drain into RS, which moves PG and NG for about 100 us at the sleep
-current. Switching M12 at both ends keeps the return to sleep clean, but the floating pair leaks down to RS within
-milliseconds of sleep, and the next edge to the active range then pulls PG down by 147 mV at tt (VREF2 3.3 mV).
-The planted fault tests/faults/m12_drain_switch.patch restores the drain switch and must fail
-mode_excursion_vref2.
+Placements that were simulated and left, on the schematic with its estimated wire loads (function bench's edges,
+runs made while designing and not kept as make targets):
+
+- The follower switched at its drain (the earlier circuit): the drain, about 60 fC from VDD to VREF, empties into
+  VREF after the return to sleep while only the unit sink takes it away.
+- M12 switched at its drain (the earlier circuit): the drain dumps into RS at the return to sleep and moves PG and
+  NG for about 100 us at the sleep current. The planted fault tests/faults/m12_drain_switch.patch restores it and
+  fails mode_excursion_vref2 at every corner.
+- M12 switched at both ends: the return to sleep is clean, but the floating pair leaks down to RS within
+  milliseconds of sleep, and the next edge to the active range pulls PG down by 147 mV at tt (VREF2 3.3 mV).
+- Every branch switched at both of its sources (mirror and sink alike): the two halves do not balance, and DN swings
+  70 to 80 mV at each edge (VREF1 28 mV, VREF2 6 mV at ff_hot).
+- M12 switched at both ends with capacitors on PG and NG: about 9 pF on each was needed to hold VREF2 under 2 mV,
+  far over the area goal.
 
 Charge at each edge
 -------------------
 
-``make charge`` (benches/charge.sp, wardref/charge.py, sweeps/charge.toml) runs the function bench's edges on the
-schematic with its estimated wire loads at tt, ss_cold and ff_hot, and integrates each switch's current over each
-edge less the extensions' own current, so each figure is the charge that the kit's devices and the wire loads need
-between the two ranges. It prints the table per terminal and the sum per live node in runs/charge_schematic.txt
-where that run has been made.
+``make charge`` (benches/charge.sp, wardref/charge.py, sweeps/charge.toml) runs both edges on the schematic with
+its estimated wire loads at tt, ss_cold and ff_hot from each range's operating point, and integrates each switch's
+current over 50 us from the edge, less its settled current. Each terminal's figure therefore holds its node's charge
+together with the extensions' current deficit while the lines settle (up to about 200 fC on a bias line), and the
+sum on each live node is what that node must absorb. Sums from runs/charge_schematic.txt (fC, into the node):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Node, edge to active / back to sleep
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VREF1
+     - -1.95 / -1.34
+     - -1.57 / -0.75
+     - -2.37 / -1.68
+   * - VREF2
+     - -3.02 / -1.60
+     - -2.76 / -0.88
+     - -3.63 / -2.05
+   * - DN (each generator)
+     - 10.2 / 0.4
+     - 8.9 / 0.3
+     - 11.7 / 0.4
+   * - PG
+     - -151 / -64
+     - -140 / -56
+     - -166 / -81
+   * - NG
+     - 69.4 / 0.7
+     - 64.7 / 0.4
+     - 74.7 / 0.8
+   * - PC
+     - 28.4 / 2.8
+     - 26.1 / 1.4
+     - 31.7 / 2.7
+   * - RS
+     - 11.9 / -1.5
+     - 11.5 / -1.1
+     - 13.2 / -1.8
+
+Against the plan's table (15 fC on 1 pF for VREF1's row, 29 fC on 14.5 pF for VREF2's) the outputs receive a few
+femtocoulombs. PG takes the largest share back to sleep, from the M12 sources' slow refill, of which CX returns
+about 35 fC at the edge itself. The figures leave out each switch's own gate feedthrough and channel charge, of
+order 1 fC for these switches, which show as the immediate step of a few millivolts on VREF1 at each edge.
 
 Figures
 -------
 
 The function bench prints the largest departure of each output from its level before each MODE edge, and
 excursion_vref1_mv and excursion_vref2_mv, the worse of the two edges, are judged by rows mode_excursion_vref1
-(at most 15 mV) and mode_excursion_vref2 (at most 2 mV) at every corner and supply. On the schematic with its
-estimated wire loads (``make record-schematic``, runs/schematic.md) the worst are 8.9 mV on VREF1 at ff_hot,
-1.5 V and 1.74 mV on VREF2 at ss_cold_low_rc, 1.5 V, with the follower switch at 1 um; the extracted figures are
-in runs/corners.md (``make record``) and the README's table.
+(at most 15 mV) and mode_excursion_vref2 (at most 2 mV) at every corner and supply. On the extracted layout the
+worst are 7.7 mV on VREF1 (ff_hot, 1.95 V, back to sleep) and 1.75 mV on VREF2 (ff_hot, 1.5 V, back to sleep)
+(runs/corners.md, ``make record``), against 33 to 66 mV and 2 to 6.3 mV before the switches were moved. The stretch
+rows at 5 and 1 mV are not met. The schematic's figures are in runs/schematic.md.
 
-The bench's largest time step is 2 us. With it ten times finer the figures at tt, 1.8 V on the schematic moved
-from 4.54 to 4.30 mV (VREF1, edge to active), 1.41 to 1.48 mV (VREF2), 2.91 to 2.92 mV and 0.54 to 0.52 mV (back
-to sleep), all within 6 % (one unrecorded run of the deck with ``tran 0.2u 12m 0 0.2u``, VREF1 at 1 pF).
+A floating node's sleep level decides the next edge's charge. The follower and M12 sources settle at cut-off and
+stay there, so the figures do not depend on how long the sleep lasts: a 20 ms sleep gave the same figures as the
+bench's 4 ms at tt and ff_hot on the schematic.
 
-A floating node's sleep level decides the next edge's charge. The follower and M12 sources settle at cut-off
-within microseconds and stay there, so the figures do not depend on how long the sleep lasts: a 20 ms sleep gave
-the same figures as the bench's 4 ms at tt and ff_hot.
+The bench's largest time step is 2 us. With it ten times finer (the function deck of signoff/wardref.toml's run at tt, 1.8 V on
+the extracted layout, rerun by hand with ``tran 0.2u 12m 0 0.2u``, not kept) the figures moved from 5.36 to 5.36 mV
+(VREF1, edge to active), 1.47 to 1.40 mV (VREF2), 5.76 to 5.76 mV and 1.03 to 1.03 mV (back to sleep), within 5 %.

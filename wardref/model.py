@@ -4,16 +4,18 @@ Each generator's output solves
 
     VGS,D(ID, T) = VGS,F(IF, T, VSB = VREF) + VREF
 
-with VGS = Vth + n VT ln(J / J0) for a device at density J = I / (W/L), and F's threshold a function of its own
-source voltage. The core current solves I R1 (1 + beta12) = nD VT ln(K12/K11), where beta12 is M12's fitted body
-effect, ID is a 1:1 copy of it and IF is the sink's share of it, IF = r(T, VREF, I) I. The range switch scales every
-current and every width by the same factor, so the densities are those of the sleep range.
+with VGS = Vth + n VT [ln(J / J0) + sqrt(J / Jspec)] for a device at density J = I / (W/L): the weak-inversion log
+and the first term of moderate inversion, Jspec being the specific current density. F's threshold is a function of
+its own source voltage. The core current solves I R1 (1 + beta12) = VGS,D(I / K11) - VGS,D(I / K12), D's curve at the
+densities of M11 and M12, where beta12 is M12's fitted body effect. ID is a 1:1 copy of it and IF is the sink's share
+of it, IF = r(T, VREF, I) I. The range switch scales every current and every width by the same factor, so the
+densities are those of the sleep range.
 """
 
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -22,6 +24,7 @@ REFERENCE_TEMP = 27.0
 REFERENCE_DENSITY = 10e-9
 R1_NOMINAL_TEMP = 25.0
 NOISE_FREQUENCY = 1e3
+SPECIFIC_GUESS = (1e-6, 1.0)
 
 
 def thermal_voltage(temp):
@@ -33,8 +36,22 @@ def r1_coefficients(sheet):
     return -1.47e-3 - 5e-7 * sheet, 2.7e-6
 
 
-def log_density(current, ratio):
-    return np.log(np.asarray(current, float) / ratio / REFERENCE_DENSITY)
+def specific_density(temp, specific):
+    """Jspec = Jspec,27 (T / 300 K)^m from specific = (Jspec,27 in A per square, m)."""
+    at_27, exponent = specific
+    return at_27 * ((np.asarray(temp, float) + KELVIN) / (REFERENCE_TEMP + KELVIN)) ** exponent
+
+
+def inversion(current, ratio, temp, specific):
+    """ln(J/J0) + sqrt(J/Jspec), the weak-inversion log with the first moderate-inversion term."""
+    density = np.asarray(current, float) / ratio
+    return np.log(density / REFERENCE_DENSITY) + np.sqrt(density / specific_density(temp, specific))
+
+
+def inversion_slope(current, ratio, temp, specific):
+    """The slope of ln(J/J0) + sqrt(J/Jspec) against ln(J), which sets gm."""
+    density = np.asarray(current, float) / ratio
+    return 1 + 0.5 * np.sqrt(density / specific_density(temp, specific))
 
 
 @dataclass
@@ -63,10 +80,11 @@ class Sizes:
 
 @dataclass
 class DiodeCurve:
-    """VGS = Vth(T) + n(T) VT ln(J/J0), with Vth and n polynomials in T - 27 C."""
+    """VGS = Vth(T) + n(T) VT [ln(J/J0) + sqrt(J/Jspec(T))], with Vth and n polynomials in T - 27 C."""
 
     vth: tuple
     slope: tuple
+    specific: tuple
 
     def threshold(self, temp):
         return np.polyval(self.vth[::-1], np.asarray(temp, float) - REFERENCE_TEMP)
@@ -75,20 +93,24 @@ class DiodeCurve:
         return np.polyval(self.slope[::-1], np.asarray(temp, float) - REFERENCE_TEMP)
 
     def vgs(self, current, temp, ratio):
-        return self.threshold(temp) + self.slope_factor(temp) * thermal_voltage(temp) * log_density(current, ratio)
+        return (self.threshold(temp)
+                + self.slope_factor(temp) * thermal_voltage(temp) * inversion(current, ratio, temp, self.specific))
 
-    def gm(self, current, temp):
-        return np.asarray(current, float) / (self.slope_factor(temp) * thermal_voltage(temp))
+    def gm(self, current, temp, ratio):
+        return np.asarray(current, float) / (self.slope_factor(temp) * thermal_voltage(temp)
+                                             * inversion_slope(current, ratio, temp, self.specific))
 
 
 @dataclass
 class FollowerCurve:
-    """VGS = Vth(T, VSB) + n(T, VSB) VT ln(J/J0), with Vth(T, VSB) = Vth(T) + b1 VSB + b2 VSB^2 + b3 VSB (T - 27)."""
+    """VGS = Vth(T, VSB) + n(T, VSB) VT [ln(J/J0) + sqrt(J/Jspec(T))], with
+    Vth(T, VSB) = Vth(T) + b1 VSB + b2 VSB^2 + b3 VSB (T - 27)."""
 
     vth: tuple
     body: tuple
     slope: tuple
     slope_body: float
+    specific: tuple
 
     def threshold(self, temp, vsb):
         t = np.asarray(temp, float) - REFERENCE_TEMP
@@ -100,15 +122,16 @@ class FollowerCurve:
         return np.polyval(self.slope[::-1], t) + self.slope_body * np.asarray(vsb, float)
 
     def vgs(self, current, temp, vsb, ratio):
-        return (self.threshold(temp, vsb)
-                + self.slope_factor(temp, vsb) * thermal_voltage(temp) * log_density(current, ratio))
+        return (self.threshold(temp, vsb) + self.slope_factor(temp, vsb) * thermal_voltage(temp)
+                * inversion(current, ratio, temp, self.specific))
 
     def beta(self, temp, vsb, step=1e-3):
         """dVth/dVSB, the tangent at VSB."""
         return float((self.threshold(temp, vsb + step) - self.threshold(temp, vsb - step)) / (2 * step))
 
-    def gm(self, current, temp, vsb):
-        return np.asarray(current, float) / (self.slope_factor(temp, vsb) * thermal_voltage(temp))
+    def gm(self, current, temp, vsb, ratio):
+        return np.asarray(current, float) / (self.slope_factor(temp, vsb) * thermal_voltage(temp)
+                                             * inversion_slope(current, ratio, temp, self.specific))
 
 
 @dataclass
@@ -125,7 +148,7 @@ class SinkRatio:
 
 @dataclass
 class Core:
-    """I R1 (1 + beta12) = nD VT ln(K12/K11), with beta12 = a0 + a1 (T - 27) and R1 of the sleep range.
+    """I R1 (1 + beta12) = VGS,D(I / K11) - VGS,D(I / K12), with beta12 = a0 + a1 (T - 27) and R1 of the sleep range.
 
     R1's body follows R (1 + tc1 dT + tc2 dT^2) from 25 C where the coefficient is applied. ngspice leaves it
     out, so the plain model holds R1 at its simulated value."""
@@ -167,6 +190,12 @@ class Noise:
         return count * (2 * CHARGE * current + flicker)
 
 
+def core_drop(diode, current, temp, sizes):
+    """M11's gate voltage over M12's at one current, both on D's curve and without M12's body effect."""
+    return (diode.vgs(current, temp, Sizes.ratio(sizes.m11))
+            - diode.vgs(current, temp, Sizes.ratio(sizes.m12)))
+
+
 @dataclass
 class Model:
     diode: DiodeCurve
@@ -179,10 +208,14 @@ class Model:
     def core_current(self, temp, active=False, r1tc=False):
         """The core current; in the active range R1 is one segment and every width ten units."""
         scale = self.sizes.range_factor if active else 1
-        sizes = self.sizes
-        drop = (self.diode.slope_factor(temp) * thermal_voltage(temp) * np.log(sizes.k12_over_k11)
-                / (1 + self.core.body_effect(temp)))
-        return scale * drop / self.core.resistance(temp, r1tc)
+
+        def solve(temp):
+            load = self.core.resistance(temp, r1tc) * (1 + self.core.body_effect(temp))
+            return brentq(lambda current: core_drop(self.diode, current, temp, self.sizes) - current * load,
+                          1e-12, 1e-5, xtol=1e-18)
+
+        currents = np.vectorize(solve)(np.asarray(temp, float))
+        return scale * (float(currents) if currents.ndim == 0 else currents)
 
     def vref(self, temp, active=False, r1tc=False):
         """One output at one temperature, solved with F's threshold at VSB = VREF."""
@@ -227,8 +260,8 @@ class Model:
         vref = self.vref(temp, active)
         follower = self.sink.ratio(temp, vref, unit) * unit
         beta = 1 + self.follower.beta(temp, vref)
-        to_diode = 1 / (self.diode.gm(unit, temp) * units)
-        to_follower = 1 / (self.follower.gm(follower, temp, vref) * units)
+        to_diode = 1 / (self.diode.gm(unit, temp, Sizes.ratio(sizes.diode)) * units)
+        to_follower = 1 / (self.follower.gm(follower, temp, vref, Sizes.ratio(sizes.follower)) * units)
         common = to_diode - to_follower
         log_ratio = np.log(sizes.k12_over_k11)
 
@@ -257,31 +290,56 @@ class Model:
                 "without_r1": float(np.sqrt(without))}
 
 
-def _least_squares(columns, target):
+def _linear_fit(columns, target):
     matrix = np.column_stack(columns)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     residual = target - matrix @ solution
     return solution, residual
 
 
+def _fit_with_specific(columns, target):
+    """(specific, solution, residual) of a fit that is linear once Jspec,27 and m are set; columns(specific) gives
+    its columns. Jspec,27 is searched on a log scale, so it stays positive."""
+
+    def specific(parameters):
+        return float(np.exp(parameters[0])), float(parameters[1])
+
+    def residual(parameters):
+        return _linear_fit(columns(specific(parameters)), target)[1]
+
+    start = [np.log(SPECIFIC_GUESS[0]), SPECIFIC_GUESS[1]]
+    best = least_squares(residual, start, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    solution, remaining = _linear_fit(columns(specific(best.x)), target)
+    return specific(best.x), solution, remaining
+
+
 def fit_diode(current, vgs, temp, ratio):
-    """(curve, largest residual in V) of VGS = a0 + a1 t + a2 t^2 + (n0 + n1 t) VT ln(J/J0), t = T - 27 C."""
+    """(curve, largest residual in V) of VGS = a0 + a1 t + a2 t^2 + (n0 + n1 t) VT [ln(J/J0) + sqrt(J/Jspec)],
+    t = T - 27 C."""
     current, vgs, temp = (np.asarray(value, float) for value in (current, vgs, temp))
     t = temp - REFERENCE_TEMP
-    log = thermal_voltage(temp) * log_density(current, ratio)
-    solution, residual = _least_squares([np.ones_like(t), t, t**2, log, t * log], vgs)
-    return DiodeCurve(vth=tuple(solution[:3]), slope=tuple(solution[3:])), float(np.abs(residual).max())
+
+    def columns(specific):
+        log = thermal_voltage(temp) * inversion(current, ratio, temp, specific)
+        return [np.ones_like(t), t, t**2, log, t * log]
+
+    specific, solution, residual = _fit_with_specific(columns, vgs)
+    curve = DiodeCurve(vth=tuple(solution[:3]), slope=tuple(solution[3:]), specific=specific)
+    return curve, float(np.abs(residual).max())
 
 
 def fit_follower(current, vgs, temp, vsb, ratio):
     """(curve, largest residual in V) of F's VGS against current, temperature and source voltage."""
     current, vgs, temp, vsb = (np.asarray(value, float) for value in (current, vgs, temp, vsb))
     t = temp - REFERENCE_TEMP
-    log = thermal_voltage(temp) * log_density(current, ratio)
-    columns = [np.ones_like(t), t, t**2, vsb, vsb**2, vsb * t, log, t * log, vsb * log]
-    solution, residual = _least_squares(columns, vgs)
+
+    def columns(specific):
+        log = thermal_voltage(temp) * inversion(current, ratio, temp, specific)
+        return [np.ones_like(t), t, t**2, vsb, vsb**2, vsb * t, log, t * log, vsb * log]
+
+    specific, solution, residual = _fit_with_specific(columns, vgs)
     curve = FollowerCurve(vth=tuple(solution[:3]), body=tuple(solution[3:6]), slope=tuple(solution[6:8]),
-                          slope_body=float(solution[8]))
+                          slope_body=float(solution[8]), specific=specific)
     return curve, float(np.abs(residual).max())
 
 
@@ -289,13 +347,13 @@ def fit_sink(current, ratio, temp, vds):
     """(sink ratio, largest residual) of the sink's current over M11's."""
     current, ratio, temp, vds = (np.asarray(value, float) for value in (current, ratio, temp, vds))
     columns = [np.ones_like(temp), temp - REFERENCE_TEMP, vds - 0.125, np.log(current / 15e-9)]
-    solution, residual = _least_squares(columns, ratio)
+    solution, residual = _linear_fit(columns, ratio)
     return SinkRatio(coefficients=tuple(solution)), float(np.abs(residual).max())
 
 
-def fit_core(temp, current, r1, diode, k12_over_k11):
+def fit_core(temp, current, r1, diode, sizes):
     """(beta12 polynomial, largest residual of beta12) from the core's current and R1 at each temperature."""
     temp, current = np.asarray(temp, float), np.asarray(current, float)
-    beta = diode.slope_factor(temp) * thermal_voltage(temp) * np.log(k12_over_k11) / (current * r1) - 1
-    solution, residual = _least_squares([np.ones_like(temp), temp - REFERENCE_TEMP], beta)
+    beta = core_drop(diode, current, temp, sizes) / (current * r1) - 1
+    solution, residual = _linear_fit([np.ones_like(temp), temp - REFERENCE_TEMP], beta)
     return tuple(solution), float(np.abs(residual).max())

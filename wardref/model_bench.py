@@ -155,7 +155,7 @@ def core_block(folder, header, sizes, diode, active):
     r1 = np.array([runs[t]["vrs"][0] for t in TEMPS]) / (current * count) * sizes.r1_segments / segments
     if not (np.all(current > 1e-9) and all(runs[temp]["vrs"][0] > 0.02 for temp in TEMPS)):
         raise RuntimeError("the core block did not settle on its live state")
-    beta12, residual = model.fit_core(temps, current, r1, diode, sizes.k12_over_k11)
+    beta12, residual = model.fit_core(temps, current, r1, diode, sizes)
     nominal = runs[int(model.R1_NOMINAL_TEMP)]
     body_share = nominal["body"][0] / nominal["segment"][0]
     sheet = nominal["sheet"][0]
@@ -272,9 +272,11 @@ def parameters(fitted):
     return {"vth_d_mv": float(fitted.diode.threshold(t)) * 1e3,
             "vth_d_tc_uv_per_c": fitted.diode.vth[1] * 1e6,
             "n_d": float(fitted.diode.slope_factor(t)),
+            "jspec_d_na": float(model.specific_density(t, fitted.diode.specific)) * 1e9,
             "vth_f_mv": float(fitted.follower.threshold(t, 0.0)) * 1e3,
             "beta_f": fitted.follower.beta(t, 0.125),
             "n_f": float(fitted.follower.slope_factor(t, 0.125)),
+            "jspec_f_na": float(model.specific_density(t, fitted.follower.specific)) * 1e9,
             "sink_ratio": float(fitted.sink.ratio(t, 0.125, 15e-9)),
             "beta12": float(fitted.core.body_effect(t)),
             "r1_mohm": fitted.core.r1 / 1e6,
