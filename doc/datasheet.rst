@@ -90,14 +90,14 @@ Output voltage against temperature
 ngspice gives the res_xhigh_po body no temperature coefficient, so the drift bench runs the extracted netlist twice,
 as ngspice simulates R1 and with the model card's tc1 and tc2 put back on every R1 segment, and the judged drift is
 the larger of the two. With R1's coefficient the core current falls faster with temperature, which tilts both
-outputs upwards. The judged drift is at most 108 ppm/C at every corner and at 1.5, 1.8 and 1.95 V (ss_cold_low_rc at
+outputs upwards. The judged drift is at most 110 ppm/C at every corner and at 1.5, 1.8 and 1.95 V (ss_cold_low_rc at
 1.95 V, sleep, runs/corners.md, extracted). The model's drift stands beside the transistors' in the table and
 follows it within the model's error. VREF2 follows VREF1 within a microvolt at every point, so only VREF1 is drawn.
 
 .. image:: datasheet_idd_temperature.png
 
 With R1's coefficient put back, as silicon would give it, the supply current over 0 to 70 C and 1.5 to 1.95 V
-runs from 79 nA (ss_cold, 1.5 V) to 182 nA (ff_hot, 1.95 V) in the sleep range and from 788 to 1624 nA in the
+runs from 79 nA (ss_cold, 1.5 V) to 182 nA (ff_hot, 1.95 V) in the sleep range and from 787 to 1620 nA in the
 active range (drift bench, the run with R1's coefficient, extracted, ``make record``).
 
 Start-up
@@ -106,7 +106,7 @@ Start-up
 .. image:: datasheet_startup.png
 
 C0 pulls PG and PC low as the supply rises, and MR releases them once NG conducts. Both outputs are within 1 % of
-their final value 71 us after the supply ramp at worst (ss_cold at 1.5 V, startup bench, extracted,
+their final value 110 us after the supply ramp at worst (ss_cold at 1.5 V, startup bench, extracted,
 runs/corners.md).
 
 Range change
@@ -114,17 +114,19 @@ Range change
 
 .. image:: datasheet_mode_edges.png
 
-Each range change connects or disconnects the nine extensions of every device by their drains, so the switched drain
-nodes share their charge with the outputs. At tt VREF1 departs by 38 mV after the edge to the active range and 58 mV
-after the return to sleep, and VREF2, behind Cf, by 3 and 5 mV (function bench, extracted, runs/corners.md). Both
-outputs are back within 1 % at most 132 us after either edge (ss_cold, 1.95 V, the same run), so the wake-up
-comparator must ignore VREF1 for 250 us after a range change (doc/mode_edge_excursion.rst).
+Each range change connects or disconnects the nine extensions of every device. The followers and M12 are switched at
+their sources and every other device at its drain, so that at the return to sleep each floating terminal is refilled
+from a supply, and what the edge to the active range moves is restored at the active current. 1 pF on VREF1, 0.84 pF
+on NG and Cf take what is left (doc/mode_edge_excursion.rst). VREF1 departs from its level by at most 7.7 mV (ff_hot,
+1.95 V, back to sleep) and VREF2 by at most 1.75 mV (ff_hot, 1.5 V), 5.8 and 1.5 mV at tt (function bench, extracted,
+runs/corners.md), and both are back within 1 % at most 34 us after either edge (tt, 1.5 V, the same run). The plot
+shows tt and the other corners, each at its own supply (ss_cold 1.5 V, ff_hot 1.95 V).
 
-On the nominal circuit the outputs differ between the ranges by at most 0.030 mV (row range_step_nominal,
+On the nominal circuit the outputs differ between the ranges by at most 0.151 mV (row range_step_nominal,
 extracted, runs/corners.md). Mismatch gives each part its own difference, because the sleep range runs on one unit
 of each device and the active range on ten, so a part's outputs do not stay within that figure. Over 300 samples
-at tt the active range's output less the sleep range's has a sigma of 2.76 mV for VREF1 and 2.65 mV for VREF2,
-and 7.6 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv), about as wide as the sleep
+at tt the active range's output less the sleep range's has a sigma of 2.51 mV for VREF1 and 2.82 mV for VREF2,
+and 7.7 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv), about as wide as the sleep
 range's own spread.
 
 .. image:: datasheet_mismatch.png
@@ -143,8 +145,8 @@ is 199 nV/rtHz at ff_hot and 1.5 V. The spot noise is flicker noise of the subth
 which the active range's tenfold area lowers.
 
 The model's spot noise follows from the fitted transconductances and from the drain-current noise of one unit of
-each kind, which the model bench measures at the model's own currents. The model gives 199 nV/rtHz at tt against 193
-from .noise on the extracted layout (model bench, runs/corners.md), and R1's share as 4.9 nV/rtHz against 7.6,
+each kind, which the model bench measures at the model's own currents. The model gives 198 nV/rtHz at tt against 193
+from .noise on the extracted layout (model bench, runs/corners.md), and R1's share as 5.1 nV/rtHz against 7.6,
 because that share depends on the small difference of D's and F's slopes.
 
 The model
@@ -154,10 +156,11 @@ wardref/model.py solves each output from device curves fitted at the corner:
 
     VGS,D(ID, T) = VGS,F(IF, T, VSB = VREF) + VREF
 
-with VGS = Vth + n VT ln(J/J0) at density J = I/(W/L) and J0 = 10 nA per square. Vth is quadratic and n linear
-in temperature, and F's threshold and slope also depend on its source voltage. The core current solves
-I R1 (1 + beta12) = nD VT ln(K12/K11) with K12/K11 = 7, ID is a 1:1 copy of it, and IF is the sink's share
-r(T, VREF, I) of it. The model holds the design's sizes itself (D 2/4, F 3.25/2, M11 and each sink 2/4, M12 14/4,
+with VGS = Vth + n VT [ln(J/J0) + sqrt(J/Jspec)] at density J = I/(W/L) and J0 = 10 nA per square, the
+weak-inversion log with the first term of moderate inversion, Jspec being the specific current density. Vth is
+quadratic and n linear in temperature, Jspec follows (T/300 K)^m, and F's threshold and slope also depend on its
+source voltage. The core current solves I R1 (1 + beta12) = VGS,D(I/K11) - VGS,D(I/K12), D's curve at the densities
+of M11 and M12 with K12/K11 = 7, ID is a 1:1 copy of it, and IF is the sink's share r(T, VREF, I) of it. The model holds the design's sizes itself (D 2/4, F 3.25/2, M11 and each sink 2/4, M12 14/4,
 R1 ten res_xhigh_po_0p35 segments of 62.3 um), so a size that the drawn circuit changes is not followed by the
 model.
 
@@ -165,7 +168,7 @@ The model bench (wardref/model_bench.py) writes its block decks as kit device li
 header: D alone over current and temperature, F over current, temperature and source voltage, M11 with one sink
 unit held at VREF, and the core with a 1:1 mirror, each from 0 to 70 C. The configured netlist serves only the
 whole-circuit temperature sweep that the model is compared with. The curves are fitted from 4 to 60 nA a unit,
-and at the ends of that window, where the circuit does not operate, they leave up to 1.0 mV (D) and 1.4 mV (F)
+and they leave up to 0.10 mV (D) and 0.09 mV (F)
 of residual (fit_diode_mv and fit_follower_mv in runs/corners.md). At tt the fitted parameters are (model bench,
 runs/corners.md):
 
@@ -177,28 +180,34 @@ runs/corners.md):
      - Value
      - Unit
    * - D's VGS at J0
-     - 418.3
+     - 415.7
      - mV
    * - its temperature coefficient
-     - -1141
+     - -1134
      - uV/C
    * - D's slope factor nD
-     - 1.622
+     - 1.513
      -
+   * - D's specific current density Jspec
+     - 1652
+     - nA per square
    * - F's VGS at J0 and VSB = 0
-     - 316.2
+     - 308.3
      - mV
    * - F's body effect dVth/dVSB at 125 mV
      - 0.200
      -
    * - F's slope factor nF at 125 mV
-     - 1.358
+     - 1.213
      -
+   * - F's specific current density Jspec
+     - 190
+     - nA per square
    * - sink current over M11's at 125 mV and 15 nA
      - 0.942
      -
    * - M12's body effect beta12
-     - 0.166
+     - 0.135
      -
    * - R1, sleep range
      - 4.593
@@ -207,9 +216,9 @@ runs/corners.md):
      - -2470
      - ppm/C
 
-The model follows both outputs within 0.104 mV over 0 to 70 C at every corner and supply in both ranges, and within
-0.110 mV with R1's coefficient applied in both the model and the transistors. Its box drift follows the transistors'
-within 8.9 ppm/C (row model_shape, ss_cold at 1.5 V in the sleep range, with R1's coefficient; the table and
+The model follows both outputs within 0.188 mV over 0 to 70 C at every corner and supply in both ranges, and within
+0.188 mV with R1's coefficient applied in both the model and the transistors. Its box drift follows the transistors'
+within 5.0 ppm/C (row model_shape, ss_cold_low_rc at 1.5 V in the active range; the table and
 runs/corners.md). The first-order form (VGS,D - VGS,F at VSB = 0) / (1 + beta), with beta the tangent at 0.12 V,
 would overstate VREF by about 0.7 mV (constant_beta_shift_mv in runs/model_fault.txt), which is why the model solves
 F's threshold at VSB = VREF.
@@ -217,9 +226,9 @@ F's threshold at VSB = VREF.
 .. image:: datasheet_model.png
 
 The planted follower slip (tests/faults/follower_widened.patch) widens every F unit from 3.25 to 3.5 um in the
-schematic and the layout. It raises both outputs by 2.7 to 3.0 mV, and the model, which keeps 3.25 um, then misses
+schematic and the layout. It raises both outputs by 2.6 to 2.9 mV, and the model, which keeps 3.25 um, then misses
 them at every corner (runs/model_fault.txt), so the model row fails on it. A model that holds D's slope factor at
-its 27 C value (tests/faults/diode_slope_constant.patch) misses the drift by 80 to 110 ppm/C, which the model_shape
+its 27 C value (tests/faults/diode_slope_constant.patch) misses the drift by 21 to 35 ppm/C, which the model_shape
 row catches (the planted faults at the end of runs/corners.md).
 
 What was not run
@@ -229,4 +238,5 @@ Mismatch ran at tt only, as the specification asks: 300 samples on the extracted
 the sign-off rows' 30 samples on both the extracted layout (``make record``) and the schematic (``make
 record-schematic``). Noise ran in the active range only. The model's noise leaves out the cascodes, the range
 switches and the start-up devices. The drift with R1's coefficient rests on the kit's model card, because ngspice
-drops that coefficient.
+drops that coefficient. The charge at each MODE edge (``make charge``) ran on the schematic with its estimated wire loads only, and
+the excursion figures' check with a tenfold finer time step at tt and 1.8 V only.

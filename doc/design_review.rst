@@ -246,9 +246,8 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
      - The second drawing runs every track over its own devices only, puts a VSS track on each side of VREF1, VREF2
        and both D nodes, and keeps every switched net off the quiet ones (layout/wardref.tcl and the group
        scripts).
-     - The function bench's excursion figures at tt on the extracted layout and on the schematic (runs/corners.md,
-       runs/schematic_run.txt, doc/mode_edge_excursion.rst), within 4.8 and 4.9 mV of each other after the FX tracks
-       were narrowed and kept off VDD (runs/excursion_attempts.md).
+     - Rows mode_excursion_vref1 and mode_excursion_vref2 on the extracted layout (runs/corners.md), which hold
+       each output's excursion whatever its source; the FX tracks are gone with the follower's drain switch.
    * - 20
      - A kick on VREF1 reached VREF2 at -48 dB on the first drawing, against -68 to -71 dB on the schematic,
        through tracks of generator 1 beside VREF2 and DN2.
@@ -344,12 +343,13 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
        core's lines at each edge, and the core's share recovered at the sleep current.
      - serious
      - The follower extensions keep their drains on VDD and are switched at their sources, and so are the M12
-       extensions, whose drains stay on PG. 0.55 pF on VREF1 takes what charge is left, and 20 fF from ACTB to PG
-       balances the M12 sources' charge on PG (doc/mode_edge_excursion.rst).
+       extensions, whose drains stay on PG. 1 pF on VREF1, 0.84 pF on NG and two more Cf units take what charge
+       is left, and 20 fF from ACTB to PG gives PG part of the M12 sources' charge at once
+       (doc/mode_edge_excursion.rst).
      - Rows mode_excursion_vref1 (at most 15 mV) and mode_excursion_vref2 (at most 2 mV) of
-       signoff/wardref.toml, at every corner and supply on the extracted layout, with stretch rows at 5 and 1 mV,
-       and mode_settle. The planted fault tests/faults/m12_drain_switch.patch puts the M12 switch back at the
-       drains.
+       signoff/wardref.toml, at every corner and supply on the extracted layout (worst 7.7 and 1.75 mV,
+       runs/corners.md), with stretch rows at 5 and 1 mV, and mode_settle. The planted fault
+       tests/faults/m12_drain_switch.patch puts the M12 switch back at the drains (VREF2 2.7 to 5.7 mV).
    * - 33
      - The cell cannot be turned off, so a shelved monitor still draws about 106 nA at tt.
      - moderate

@@ -15,4 +15,4 @@ Fix. A dummy row, the mirror image of the top one about the array's centre, stan
 channel keeps its place over the cascodes, and the mirror's PG riser runs down to a pin of its own on the cell's
 edge, where the top cell's PG track joins it to the MCA drain. The well-dummies check of wardref/matching.py fails
 a pfet group whose outer rows are not faced by dummies, and it fails on the earlier drawing ("no dummy row below").
-The new row moved VREF1's excursion after the return to sleep by 0.3 mV (runs/excursion_attempts.md).
+The new row moved VREF1's excursion after the return to sleep by 0.3 mV on the second drawing.

@@ -11,7 +11,9 @@ Cause. At ff and 70 C an off 0.15 um pfet leaks nanoamps. In sleep that current 
 the D branch carries more than its unit's current and the off follower extensions conduct. JD rises and JF
 falls, and VREF rises with the density ratio.
 
-Fix. The pfet switches in wardref_vgen and wardref_core are 3/0.25. The project's row range_step (at most 1 mV)
-holds the step, which is 0.008 to 0.014 mV at the four corners on the extracted layout (runs/corners.md), and the
-planted fault tests/faults/minimum_pfet_switches.patch, drawn in the schematic and the layout, shows that the row
-catches the minimum switches there (60 mV at ff_hot).
+Fix. The pfet switches in wardref_vgen and wardref_core were made 3/0.25. Since then the follower extensions keep
+their drains on VDD and are switched at their sources by an nfet (doc/mode_edge_excursion.rst), so no pfet switch
+holds the full supply across it in sleep any more: SPA, SPB and SPD see only their mirror's drain-source voltage,
+about 0.15 V. At 3/0.15 they now leak too little to matter, and the planted fault tests/faults/minimum_pfet_switches.patch moves
+range_step_nominal by 2 uV at ff_hot (0.2066 to 0.2089 mV at 1.5 V, extracted). It stays in signoff/wardref.toml as
+a listed miss in signoff/pending, and the pfet switches keep their 0.25 um.

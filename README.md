@@ -42,27 +42,27 @@ current (1.8 V, 27 C) and the typical-corner rows (function_tt, mismatch). Rows 
 
 | Figure | Limit | Extracted, worst | Worst at | Schematic, worst | Status |
 |---|---|---|---|---|---|
-| VREF1, VREF2, each range (V) | 0.1 to 0.2 | 0.1218 to 0.1316 (0.1270 at tt) | ss_cold 1.5 V, ff_hot | 0.1218 to 0.1316 | met |
-| Start-up to 1 %, sleep (ms) | at most 2 | 0.071 | ss_cold 1.5 V | 0.070 | met |
-| Mode-switch settling to 1 % (us) | at most 250, own row | 26 | ff_hot 1.5 V | 27 | met |
-| VREF1 excursion after either MODE edge (mV) | at most 15 (stretch 5), own row | 15.18 | ff_hot 1.95 V | 8.9 (1 um switch) | missed, pending |
-| VREF2 excursion after either MODE edge (mV) | at most 2 (stretch 1), own row | 1.88 | ss_cold_low_rc 1.5 V | 1.74 (1 um switch) | met |
-| Output step between the ranges, nominal circuit (mV) | at most 1, own row | 0.030 | ff_hot 1.8 V | 0.055 | met |
+| VREF1, VREF2, each range (V) | 0.1 to 0.2 | 0.1216 to 0.1316 (0.1269 at tt) | ss_cold 1.5 V, ff_hot | 0.1217 to 0.1316 | met |
+| Start-up to 1 %, sleep (ms) | at most 2 | 0.110 | ss_cold 1.5 V | 0.103 | met |
+| Mode-switch settling to 1 % (us) | at most 250, own row | 34 | tt 1.5 V | 34 | met |
+| VREF1 excursion after either MODE edge (mV) | at most 15 (stretch 5), own row | 7.69 | ff_hot 1.95 V | 7.35 | met (stretch missed) |
+| VREF2 excursion after either MODE edge (mV) | at most 2 (stretch 1), own row | 1.75 | ff_hot 1.5 V | 1.58 | met (stretch missed) |
+| Output step between the ranges, nominal circuit (mV) | at most 1, own row | 0.151 | ss_cold_low_rc 1.5 V | 0.146 | met |
 | Core loop gain, peak (dB) | at most -6 | -9.5 | ff_hot 1.5 V, sleep | -9.5 | met |
-| Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 108 | ss_cold_low_rc 1.95 V | 108 | met |
-| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.023 (VREF1), 0.024 (VREF2) | tt, sleep | 0.019, 0.017 | met |
-| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.023 (VREF1), 0.022 (VREF2) | tt, sleep | | met |
-| PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.3 | ff_hot 1.5 V, active | 43.3 | met |
-| Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 199 | ff_hot 1.5 V | 199 | met |
-| Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 128 | ss_cold_low_rc | 128 | met |
-| Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1282 | ss_cold_low_rc | 1282 | met |
-| VREF2 over VREF1 under the comparator's kick (dB) | at most -66, own row | -67.7 | ff_hot 1.5 V | -68.4 | met |
-| Model against transistors, 0 to 70 C (mV) | at most 1 | 0.104 | ss_cold_low_rc 1.5 V, sleep | 0.104 | met |
-| The same with R1's coefficient in both (mV) | at most 1, own row | 0.110 | ss_cold_low_rc 1.5 V, sleep | 0.111 | met |
-| Model's box drift less the transistors' (ppm/C) | at most 10, own row | 10.94 | ss_cold 1.5 V, sleep | 10.97 | missed, pending |
+| Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 110 | ss_cold_low_rc 1.95 V | 110 | met |
+| Mismatch sigma/mean, 30 samples | at most 0.03 | 0.021 (VREF1), 0.022 (VREF2) | tt, sleep | 0.023, 0.027 | met |
+| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.021 (VREF1), 0.023 (VREF2) | tt, sleep | | met |
+| PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.2 | ff_hot 1.5 V, active | 43.2 | met |
+| Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 200 | ff_hot 1.5 V | 200 | met |
+| Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 129 | ss_cold_low_rc | 129 | met |
+| Supply current, active, 1.8 V 27 C (nA) | at most 1800 | 1279 | ss_cold_low_rc | 1279 | met |
+| VREF2 over VREF1 under the comparator's kick (dB) | at most -66, own row | -69.0 | ff_hot 1.5 V | -69.5 | met |
+| Model against transistors, 0 to 70 C (mV) | at most 1 | 0.188 | ss_cold_low_rc 1.5 V, active | 0.201 | met |
+| The same with R1's coefficient in both (mV) | at most 1, own row | 0.188 | ss_cold_low_rc 1.5 V, active | 0.202 | met |
+| Model's box drift less the transistors' (ppm/C) | at most 10, own row | 4.97 | ss_cold_low_rc 1.5 V, active | 5.53 | met |
 
 The 300-sample lines are runs/montecarlo_tt.txt (`make montecarlo`, extracted). Over those samples the active
-range's output less the sleep range's has a sigma of 2.76 mV (VREF1) and 2.65 mV (VREF2) and reaches 7.6 mV, so
+range's output less the sleep range's has a sigma of 2.51 mV (VREF1) and 2.82 mV (VREF2) and reaches 7.7 mV, so
 only the nominal circuit keeps its outputs within the own row's 1 mV across a range change; a part's outputs step
 by about as much as their spread in the sleep range, where only the unit devices conduct. Every bench also ran
 once at the other crossings of the ranges, ff at 70 C and 1.5 V and each extreme with its passives reversed, on the
@@ -75,20 +75,21 @@ its copy (wardref/noise.py) and prints the figure without R1 beside the judged o
 
 The Python model (wardref/model.py) solves each output from device curves that the model bench fits at each
 corner to block runs of its own, at the design's sizes, and is compared with the whole circuit's temperature
-sweep, both in level (err_mv) and in box drift (shape_ppm). The planted follower slip moves both outputs by 2.7 to
-3.0 mV, which the model, keeping its own sizes, misses (runs/model_fault.txt, `make model-fault`), and a model that
-holds D's slope factor at its 27 C value misses the transistors' drift by 80 to 110 ppm/C (the planted faults at
+sweep, both in level (err_mv) and in box drift (shape_ppm). Each device curve carries the weak-inversion log and
+the first moderate-inversion term. The planted follower slip moves both outputs by 2.6 to 2.9 mV, which the model,
+keeping its own sizes, misses (runs/model_fault.txt, `make model-fault`), and a model that holds D's slope factor
+at its 27 C value misses the transistors' drift by 21 to 35 ppm/C (the planted faults at
 the end of runs/corners.md). doc/datasheet.rst is the reference manual, with the full table of characteristics and
 its plots.
 
 The function bench prints the largest departure of each output from its level before each MODE edge, and rows
 mode_excursion_vref1 and mode_excursion_vref2 judge the worse edge. The follower and M12 extensions are switched at
-their sources, 0.55 pF on VREF1 takes the charge left over and 20 fF from ACTB to PG balances the M12 sources' charge
-(doc/mode_edge_excursion.rst). On the extracted layout VREF1 moves by at most 15.18 mV (ff_hot, 1.95 V), just over
-its 15 mV row, and VREF2 by at most 1.88 mV, against 38 to 66 mV and 2 to 6.3 mV on the second drawing. The
-schematic column of these rows and of the model's shape was recorded with the follower's source switch at 1 um,
-before it was widened to 2 um to keep its drop out of the model's error (runs/schematic.md); the extracted column
-is the whole run of ``make record`` on the final circuit. Both rows missed stand in signoff/pending.
+their sources, so that the return to sleep refills their floating terminals from the supplies and not from VREF or
+RS, 20 fF from ACTB to PG gives PG part of the M12 sources' charge at that edge, and 1 pF on VREF1, 0.84 pF on NG
+and two more Cf units take what is left (doc/mode_edge_excursion.rst, with the charge at each edge from
+`make charge`). On the extracted layout VREF1 moves by at most 7.7 mV and VREF2 by at most 1.75 mV, against 33 to
+66 mV and 2 to 6.3 mV before the switches were moved; the stretch rows at 5 and 1 mV are not met. The planted fault
+tests/faults/m12_drain_switch.patch puts M12's switch back at its drains and takes VREF2 to 2.7 to 5.7 mV.
 
 The supply current is drawn through 100 ohm from a 10 us ramp. MODE comes from a kit inverter (sky130_fd_sc_hd__inv_1,
 simulated from its own extracted layout) through 1 kohm, VREF1 is loaded by an nfet 4/1 gate as the comparator
@@ -140,10 +141,10 @@ Every pin is a labelled shape on the cell's edge, and `make layout` writes the L
 | spice/wardref.spice | the top level: the five blocks and Cf |
 | spice/wireload.spice | the estimated wire loads, which make adds for schematic runs only |
 | layout/ | the Magic Tcl scripts of the drawn reference (wardref.tcl), of its groups (pmos.tcl, pairs.tcl, nmos.tcl with R1, control.tcl) and their shared helpers (draw.tcl), and the antenna check (antenna.tcl) |
-| benches/ | ngspice decks, one for each group of figures |
-| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, kickback, worst corner), the command benches that work on copies of the netlist (drift, noise, loop), the model (model.py) and its bench (model_bench.py), and the matching and device-list check of the drawn cell (matching.py) |
+| benches/ | ngspice decks, one for each group of figures, and the charge bench of the switched terminals (charge.sp) |
+| wardref/ | the measurement package (raw-file reader, box drift, PSRR, noise, settling, kickback, worst corner), the command benches that work on copies of the netlist (drift, noise, loop), the model (model.py) and its bench (model_bench.py), the matching and device-list check of the drawn cell (matching.py), and the charge that each range switch moves (charge.py) |
 | signoff/ | the sign-off configurations, their locked limits, and the pending list |
-| sweeps/ | the configuration of the crossings, which CI does not run |
+| sweeps/ | the configurations of the crossings and of the charge bench, which CI does not run |
 | tests/ | pytest tests of the package, their cases, and the planted faults |
 | runs/ | recorded runs, and the design-failure cases with their script |
 | doc/ | the datasheet (datasheet.rst) with its table, plots and their scripts, the design review table, the notes on design failures, and the layout picture with its script |
@@ -173,7 +174,8 @@ then prints the open items. `make bench BENCH=psrr CORNER=ss_cold` runs one benc
 prints the matching check of the drawn cell. The longer runs record their output in runs/ whatever the verdict:
 `make record`, `make record-layout` (signoff/wardref_layout.toml) and `make record-schematic` (the tables above),
 `make sweep-temp` (drift at every corner and at 1.5, 1.8 and 1.95 V), `make montecarlo` (300 mismatch samples),
-`make crossings`, `make design-failures` and `make model-fault` (err_mv of the clean design and of the planted
+`make crossings`, `make charge` (the charge that each range switch moves at a MODE edge, on the schematic),
+`make design-failures` and `make model-fault` (err_mv of the clean design and of the planted
 follower slip). `make release` records `signoff run --release` on each configuration. `make datasheet` writes
 doc/datasheet_table.rst and the plots from the runs of `make record`, `make record-schematic` and `make montecarlo`;
 it needs matplotlib (`pip install -e ".[datasheet]"`).
@@ -182,6 +184,9 @@ it needs matplotlib (`pip install -e ".[datasheet]"`).
 ## Open items
 
 signoff/pending lists what is not built or not met, and CI prints it. Every row of the specification and every
-project row is met at every corner and supply on the extracted layout. Two items are open: the antenna check, which
-signoff lacks and `make antenna` stands in for (a 'tool:' row), and the layout scripts' length, 1,256 lines against
-fewer than the first drawing's 1,168. Only a run whose last line is SIGNOFF PASS is signed off.
+project row is met at every corner and supply on the extracted layout, and the excursion rows' stretch figures
+are not. Four items are open: the antenna check, which signoff lacks and `make antenna` stands in for (a 'tool:'
+row); the layout scripts' length, 1,256 lines against fewer than the first drawing's 1,168; the planted fault
+minimum_pfet_switches, a listed miss, because the remaining pfet drain switches see only a few hundred millivolts
+in sleep and no longer disturb the circuit at minimum length; and the power-down of the plan, not built yet. Only a
+run whose last line is SIGNOFF PASS is signed off, and signoff/wardref.toml ends SIGNOFF OPEN.

@@ -2,1344 +2,1472 @@ Written by make record from signoff run signoff/wardref.toml, 2026-12-23. Extrac
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit from power-up: each output in each range, typical corner | at least 0.1, at most 0.2 | 0.12699 | V | tt | 0.12699 | 0.12699 | met |
-| Whole circuit from power-up: each output in each range, every corner and supply | at least 0.1, at most 0.2 | 0.12175 | V | ss_cold vdd=1.5 | 0.12175 | 0.13156 | met |
-| After a 10 us supply ramp, both outputs within 1% of final, sleep range | at most 2 | 0.071187 | ms | ss_cold vdd=1.5 | 0.055174 | 0.071187 | met |
-| Stability: peak gain of the core's positive-feedback loop over frequency | at most -6 | -9.4612 | dB | ff_hot active=0 vdd=1.5 | -10.039 | -9.4612 | met |
-| VREF1 box-method drift, 0 to 70 C | at most 250 | 108.24 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 65.455 | 108.24 | met |
-| VREF2 box-method drift, 0 to 70 C | at most 250 | 108.24 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 65.456 | 108.24 | met |
-| VREF1 drift, stretch | at most 120 | 108.24 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 65.455 | 108.24 | met (stretch) |
-| VREF2 drift, stretch | at most 120 | 108.24 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 65.456 | 108.24 | met (stretch) |
-| VREF1 mismatch sigma over mean, typical corner | at most 0.03 | 0.022638 |  | tt active=0, sigma/mean of 30 samples | 0.007502 | 0.022638 | met |
-| VREF2 mismatch sigma over mean, typical corner | at most 0.03 | 0.023722 |  | tt active=0, sigma/mean of 30 samples | 0.0062954 | 0.023722 | met |
-| VREF1 PSRR at 100 Hz | at least 30 | 43.302 | dB | ff_hot active=1 vdd=1.5 | 43.302 | 44.659 | met |
-| VREF2 PSRR at 100 Hz | at least 30 | 43.302 | dB | ff_hot active=1 vdd=1.5 | 43.302 | 44.659 | met |
-| VREF1 PSRR at 100 Hz, stretch | at least 40 | 43.302 | dB | ff_hot active=1 vdd=1.5 | 43.302 | 44.659 | met (stretch) |
-| VREF2 PSRR at 100 Hz, stretch | at least 40 | 43.302 | dB | ff_hot active=1 vdd=1.5 | 43.302 | 44.659 | met (stretch) |
-| VREF1 spot noise at 1 kHz, active range, .noise | at most 400 | 199.38 | nV/rtHz | ff_hot vdd=1.5 | 181.14 | 199.38 | met |
-| VREF2 spot noise at 1 kHz, active range, .noise | at most 400 | 199.37 | nV/rtHz | ff_hot vdd=1.5 | 181.12 | 199.37 | met |
-| Supply current, sleep range, 1.8 V and 27 C | at most 180 | 128.41 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 94.035 | 128.41 | met |
-| Supply current, active range, 1.8 V and 27 C | at most 1800 | 1281.9 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 938.82 | 1281.9 | met |
-| Model against transistors: largest error of either output over 0 to 70 C | at most 1 | 0.10357 | mV | ss_cold_low_rc active=0 vdd=1.5 | 0.045325 | 0.10357 | met |
-| Slower output's settling to 1% after either MODE edge | at most 250 | 132.28 | us | ss_cold vdd=1.95 | 87.052 | 132.28 | met |
-| Nominal circuit: largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.029676 | mV | ff_hot vdd=1.8 | 0.0040537 | 0.029676 | met |
-| VREF2's peak to peak over VREF1's under a 100 kHz full-swing clock through 15 fF onto VREF1, active range | at most -66 | -70.564 | dB | ff_hot vdd=1.95 | -73.89 | -70.564 | met |
-| Model against transistors with R1's coefficient in both: largest error of either output over 0 to 70 C | at most 1 | 0.11027 | mV | ss_cold_low_rc active=0 vdd=1.5 | 0.064218 | 0.11027 | met |
-| Model's box drift against the transistors', either output, with and without R1's coefficient | at most 10 | 8.8743 | ppm/C | ss_cold active=0 vdd=1.5 | 2.6194 | 8.8743 | met |
+| Whole circuit from power-up: each output in each range, typical corner | at least 0.1, at most 0.2 | 0.12693 | V | tt | 0.12693 | 0.127 | met |
+| Whole circuit from power-up: each output in each range, every corner and supply | at least 0.1, at most 0.2 | 0.12163 | V | ss_cold vdd=1.5 | 0.12163 | 0.13158 | met |
+| After a 10 us supply ramp, both outputs within 1% of final, sleep range | at most 2 | 0.10981 | ms | ss_cold vdd=1.5 | 0.075309 | 0.10981 | met |
+| Stability: peak gain of the core's positive-feedback loop over frequency | at most -6 | -9.4683 | dB | ff_hot active=0 vdd=1.5 | -10.04 | -9.4683 | met |
+| VREF1 box-method drift, 0 to 70 C | at most 250 | 109.71 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 64.68 | 109.71 | met |
+| VREF2 box-method drift, 0 to 70 C | at most 250 | 109.71 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 64.68 | 109.71 | met |
+| VREF1 drift, stretch | at most 120 | 109.71 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 64.68 | 109.71 | met (stretch) |
+| VREF2 drift, stretch | at most 120 | 109.71 | ppm/C | ss_cold_low_rc active=0 vdd=1.95 | 64.68 | 109.71 | met (stretch) |
+| VREF1 mismatch sigma over mean, typical corner | at most 0.03 | 0.020812 |  | tt active=0, sigma/mean of 30 samples | 0.0075988 | 0.020812 | met |
+| VREF2 mismatch sigma over mean, typical corner | at most 0.03 | 0.021614 |  | tt active=0, sigma/mean of 30 samples | 0.0088575 | 0.021614 | met |
+| VREF1 PSRR at 100 Hz | at least 30 | 43.183 | dB | ff_hot active=1 vdd=1.5 | 43.183 | 44.656 | met |
+| VREF2 PSRR at 100 Hz | at least 30 | 43.183 | dB | ff_hot active=1 vdd=1.5 | 43.183 | 44.659 | met |
+| VREF1 PSRR at 100 Hz, stretch | at least 40 | 43.183 | dB | ff_hot active=1 vdd=1.5 | 43.183 | 44.656 | met (stretch) |
+| VREF2 PSRR at 100 Hz, stretch | at least 40 | 43.183 | dB | ff_hot active=1 vdd=1.5 | 43.183 | 44.659 | met (stretch) |
+| VREF1 spot noise at 1 kHz, active range, .noise | at most 400 | 199.74 | nV/rtHz | ff_hot vdd=1.5 | 181.39 | 199.74 | met |
+| VREF2 spot noise at 1 kHz, active range, .noise | at most 400 | 199.71 | nV/rtHz | ff_hot vdd=1.5 | 181.37 | 199.71 | met |
+| Supply current, sleep range, 1.8 V and 27 C | at most 180 | 128.56 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 94.187 | 128.56 | met |
+| Supply current, active range, 1.8 V and 27 C | at most 1800 | 1279.2 | nA | ss_cold_low_rc temp=27 vdd=1.8 | 937.36 | 1279.2 | met |
+| Model against transistors: largest error of either output over 0 to 70 C | at most 1 | 0.18802 | mV | ss_cold_low_rc active=1 vdd=1.5 | 0.047567 | 0.18802 | met |
+| Slower output's settling to 1% after either MODE edge | at most 250 | 34.007 | us | tt vdd=1.5 | 12.471 | 34.007 | met |
+| VREF1's largest departure from its level before either MODE edge | at most 15 | 7.69 | mV | ff_hot vdd=1.95 | 4.3939 | 7.69 | met |
+| VREF2's largest departure from its level before either MODE edge | at most 2 | 1.7549 | mV | ff_hot vdd=1.5 | 1.2952 | 1.7549 | met |
+| VREF1's largest departure after either MODE edge, stretch | at most 5 | 7.69 | mV | ff_hot vdd=1.95 | 4.3939 | 7.69 | missed (stretch) |
+| VREF2's largest departure after either MODE edge, stretch | at most 1 | 1.7549 | mV | ff_hot vdd=1.5 | 1.2952 | 1.7549 | missed (stretch) |
+| Nominal circuit: largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.15068 | mV | ss_cold_low_rc vdd=1.5 | 0.069354 | 0.15068 | met |
+| VREF2's peak to peak over VREF1's under a 100 kHz full-swing clock through 15 fF onto VREF1, active range | at most -66 | -68.977 | dB | ff_hot vdd=1.5 | -72.5 | -68.977 | met |
+| Model against transistors with R1's coefficient in both: largest error of either output over 0 to 70 C | at most 1 | 0.18848 | mV | ss_cold_low_rc active=1 vdd=1.5 | 0.047308 | 0.18848 | met |
+| Model's box drift against the transistors', either output, with and without R1's coefficient | at most 10 | 4.9685 | ppm/C | ss_cold_low_rc active=1 vdd=1.5 | 3.0131 | 4.9685 | met |
 
 Each value behind the rows:
 
 | Row | Where | Value | Unit |
 |---|---|---|---|
-| function_tt | tt | 0.126995 | V |
-| function_tt | tt | 0.126994 | V |
-| function_tt | tt | 0.12699 | V |
-| function | tt vdd=1.5 | 0.12507 | V |
-| function | tt vdd=1.5 | 0.12506 | V |
-| function | tt vdd=1.5 | 0.125064 | V |
-| function | tt vdd=1.8 | 0.126995 | V |
-| function | tt vdd=1.8 | 0.126994 | V |
-| function | tt vdd=1.8 | 0.12699 | V |
-| function | tt vdd=1.95 | 0.127913 | V |
-| function | tt vdd=1.95 | 0.127915 | V |
-| function | tt vdd=1.95 | 0.127907 | V |
-| function | ss_cold vdd=1.5 | 0.12177 | V |
-| function | ss_cold vdd=1.5 | 0.121748 | V |
-| function | ss_cold vdd=1.5 | 0.121764 | V |
-| function | ss_cold vdd=1.8 | 0.123646 | V |
-| function | ss_cold vdd=1.8 | 0.123643 | V |
-| function | ss_cold vdd=1.8 | 0.123642 | V |
-| function | ss_cold vdd=1.95 | 0.124538 | V |
-| function | ss_cold vdd=1.95 | 0.124523 | V |
-| function | ss_cold vdd=1.95 | 0.124532 | V |
-| function | ss_cold vdd=1.95 | 0.124537 | V |
-| function | ff_hot vdd=1.5 | 0.128613 | V |
-| function | ff_hot vdd=1.5 | 0.128609 | V |
-| function | ff_hot vdd=1.8 | 0.130603 | V |
-| function | ff_hot vdd=1.8 | 0.130633 | V |
-| function | ff_hot vdd=1.8 | 0.130599 | V |
-| function | ff_hot vdd=1.95 | 0.131555 | V |
-| function | ff_hot vdd=1.95 | 0.131561 | V |
-| function | ff_hot vdd=1.95 | 0.131551 | V |
-| function | ss_cold_low_rc vdd=1.5 | 0.123409 | V |
-| function | ss_cold_low_rc vdd=1.5 | 0.123386 | V |
-| function | ss_cold_low_rc vdd=1.5 | 0.123402 | V |
-| function | ss_cold_low_rc vdd=1.8 | 0.12531 | V |
-| function | ss_cold_low_rc vdd=1.8 | 0.125302 | V |
-| function | ss_cold_low_rc vdd=1.8 | 0.125304 | V |
-| function | ss_cold_low_rc vdd=1.95 | 0.126213 | V |
-| function | ss_cold_low_rc vdd=1.95 | 0.126201 | V |
-| function | ss_cold_low_rc vdd=1.95 | 0.126206 | V |
-| function | ss_cold_low_rc vdd=1.95 | 0.126214 | V |
-| startup | tt vdd=1.5 | 0.0655884 | ms |
-| startup | tt vdd=1.8 | 0.062043 | ms |
-| startup | tt vdd=1.95 | 0.0622965 | ms |
-| startup | ss_cold vdd=1.5 | 0.0711868 | ms |
-| startup | ss_cold vdd=1.8 | 0.0704271 | ms |
-| startup | ss_cold vdd=1.95 | 0.0666161 | ms |
-| startup | ff_hot vdd=1.5 | 0.0614851 | ms |
-| startup | ff_hot vdd=1.8 | 0.0578086 | ms |
-| startup | ff_hot vdd=1.95 | 0.0583507 | ms |
-| startup | ss_cold_low_rc vdd=1.5 | 0.0597165 | ms |
-| startup | ss_cold_low_rc vdd=1.8 | 0.0566555 | ms |
-| startup | ss_cold_low_rc vdd=1.95 | 0.0551744 | ms |
-| loop | tt active=0 vdd=1.5 | -9.62709 | dB |
-| loop | tt active=0 vdd=1.8 | -9.75029 | dB |
-| loop | tt active=0 vdd=1.95 | -9.8112 | dB |
-| loop | tt active=1 vdd=1.5 | -9.72058 | dB |
-| loop | tt active=1 vdd=1.8 | -9.83819 | dB |
-| loop | tt active=1 vdd=1.95 | -9.89656 | dB |
-| loop | ss_cold active=0 vdd=1.5 | -9.79913 | dB |
-| loop | ss_cold active=0 vdd=1.8 | -9.89711 | dB |
-| loop | ss_cold active=0 vdd=1.95 | -9.94361 | dB |
-| loop | ss_cold active=1 vdd=1.5 | -9.90247 | dB |
-| loop | ss_cold active=1 vdd=1.8 | -9.99523 | dB |
-| loop | ss_cold active=1 vdd=1.95 | -10.0392 | dB |
-| loop | ff_hot active=0 vdd=1.5 | -9.46116 | dB |
-| loop | ff_hot active=0 vdd=1.8 | -9.54421 | dB |
-| loop | ff_hot active=0 vdd=1.95 | -9.58429 | dB |
-| loop | ff_hot active=1 vdd=1.5 | -9.54276 | dB |
-| loop | ff_hot active=1 vdd=1.8 | -9.61934 | dB |
-| loop | ff_hot active=1 vdd=1.95 | -9.66733 | dB |
-| loop | ss_cold_low_rc active=0 vdd=1.5 | -9.78191 | dB |
-| loop | ss_cold_low_rc active=0 vdd=1.8 | -9.87007 | dB |
-| loop | ss_cold_low_rc active=0 vdd=1.95 | -9.92427 | dB |
-| loop | ss_cold_low_rc active=1 vdd=1.5 | -9.89013 | dB |
-| loop | ss_cold_low_rc active=1 vdd=1.8 | -9.97294 | dB |
-| loop | ss_cold_low_rc active=1 vdd=1.95 | -10.0245 | dB |
-| drift_vref1 | tt active=0 vdd=1.5 | 65.4554 | ppm/C |
-| drift_vref1 | tt active=0 vdd=1.8 | 71.8717 | ppm/C |
-| drift_vref1 | tt active=0 vdd=1.95 | 76.8792 | ppm/C |
-| drift_vref1 | tt active=1 vdd=1.5 | 65.5715 | ppm/C |
-| drift_vref1 | tt active=1 vdd=1.8 | 71.6603 | ppm/C |
-| drift_vref1 | tt active=1 vdd=1.95 | 76.6844 | ppm/C |
-| drift_vref1 | ss_cold active=0 vdd=1.5 | 83.7707 | ppm/C |
-| drift_vref1 | ss_cold active=0 vdd=1.8 | 73.5778 | ppm/C |
-| drift_vref1 | ss_cold active=0 vdd=1.95 | 72.4432 | ppm/C |
-| drift_vref1 | ss_cold active=1 vdd=1.5 | 83.9184 | ppm/C |
-| drift_vref1 | ss_cold active=1 vdd=1.8 | 73.6976 | ppm/C |
-| drift_vref1 | ss_cold active=1 vdd=1.95 | 72.2429 | ppm/C |
-| drift_vref1 | ff_hot active=0 vdd=1.5 | 72.4743 | ppm/C |
-| drift_vref1 | ff_hot active=0 vdd=1.8 | 80.7136 | ppm/C |
-| drift_vref1 | ff_hot active=0 vdd=1.95 | 85.3571 | ppm/C |
-| drift_vref1 | ff_hot active=1 vdd=1.5 | 72.4379 | ppm/C |
-| drift_vref1 | ff_hot active=1 vdd=1.8 | 80.7036 | ppm/C |
-| drift_vref1 | ff_hot active=1 vdd=1.95 | 85.3412 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=0 vdd=1.5 | 95.3047 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=0 vdd=1.8 | 103.466 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=0 vdd=1.95 | 108.244 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=1 vdd=1.5 | 94.8653 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=1 vdd=1.8 | 103.135 | ppm/C |
-| drift_vref1 | ss_cold_low_rc active=1 vdd=1.95 | 107.934 | ppm/C |
-| drift_vref2 | tt active=0 vdd=1.5 | 65.4555 | ppm/C |
-| drift_vref2 | tt active=0 vdd=1.8 | 71.8717 | ppm/C |
-| drift_vref2 | tt active=0 vdd=1.95 | 76.8791 | ppm/C |
-| drift_vref2 | tt active=1 vdd=1.5 | 65.5715 | ppm/C |
-| drift_vref2 | tt active=1 vdd=1.8 | 71.6603 | ppm/C |
-| drift_vref2 | tt active=1 vdd=1.95 | 76.6844 | ppm/C |
-| drift_vref2 | ss_cold active=0 vdd=1.5 | 83.7707 | ppm/C |
-| drift_vref2 | ss_cold active=0 vdd=1.8 | 73.5777 | ppm/C |
-| drift_vref2 | ss_cold active=0 vdd=1.95 | 72.4432 | ppm/C |
-| drift_vref2 | ss_cold active=1 vdd=1.5 | 83.9184 | ppm/C |
-| drift_vref2 | ss_cold active=1 vdd=1.8 | 73.6976 | ppm/C |
-| drift_vref2 | ss_cold active=1 vdd=1.95 | 72.2429 | ppm/C |
-| drift_vref2 | ff_hot active=0 vdd=1.5 | 72.4743 | ppm/C |
-| drift_vref2 | ff_hot active=0 vdd=1.8 | 80.7136 | ppm/C |
-| drift_vref2 | ff_hot active=0 vdd=1.95 | 85.3571 | ppm/C |
-| drift_vref2 | ff_hot active=1 vdd=1.5 | 72.4379 | ppm/C |
-| drift_vref2 | ff_hot active=1 vdd=1.8 | 80.7036 | ppm/C |
-| drift_vref2 | ff_hot active=1 vdd=1.95 | 85.3412 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=0 vdd=1.5 | 95.3047 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=0 vdd=1.8 | 103.466 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=0 vdd=1.95 | 108.244 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=1 vdd=1.5 | 94.8653 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=1 vdd=1.8 | 103.135 | ppm/C |
-| drift_vref2 | ss_cold_low_rc active=1 vdd=1.95 | 107.934 | ppm/C |
-| drift_vref1_stretch | tt active=0 vdd=1.5 | 65.4554 | ppm/C |
-| drift_vref1_stretch | tt active=0 vdd=1.8 | 71.8717 | ppm/C |
-| drift_vref1_stretch | tt active=0 vdd=1.95 | 76.8792 | ppm/C |
-| drift_vref1_stretch | tt active=1 vdd=1.5 | 65.5715 | ppm/C |
-| drift_vref1_stretch | tt active=1 vdd=1.8 | 71.6603 | ppm/C |
-| drift_vref1_stretch | tt active=1 vdd=1.95 | 76.6844 | ppm/C |
-| drift_vref1_stretch | ss_cold active=0 vdd=1.5 | 83.7707 | ppm/C |
-| drift_vref1_stretch | ss_cold active=0 vdd=1.8 | 73.5778 | ppm/C |
-| drift_vref1_stretch | ss_cold active=0 vdd=1.95 | 72.4432 | ppm/C |
-| drift_vref1_stretch | ss_cold active=1 vdd=1.5 | 83.9184 | ppm/C |
-| drift_vref1_stretch | ss_cold active=1 vdd=1.8 | 73.6976 | ppm/C |
-| drift_vref1_stretch | ss_cold active=1 vdd=1.95 | 72.2429 | ppm/C |
-| drift_vref1_stretch | ff_hot active=0 vdd=1.5 | 72.4743 | ppm/C |
-| drift_vref1_stretch | ff_hot active=0 vdd=1.8 | 80.7136 | ppm/C |
-| drift_vref1_stretch | ff_hot active=0 vdd=1.95 | 85.3571 | ppm/C |
-| drift_vref1_stretch | ff_hot active=1 vdd=1.5 | 72.4379 | ppm/C |
-| drift_vref1_stretch | ff_hot active=1 vdd=1.8 | 80.7036 | ppm/C |
-| drift_vref1_stretch | ff_hot active=1 vdd=1.95 | 85.3412 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.5 | 95.3047 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.8 | 103.466 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.95 | 108.244 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.5 | 94.8653 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.8 | 103.135 | ppm/C |
-| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.95 | 107.934 | ppm/C |
-| drift_vref2_stretch | tt active=0 vdd=1.5 | 65.4555 | ppm/C |
-| drift_vref2_stretch | tt active=0 vdd=1.8 | 71.8717 | ppm/C |
-| drift_vref2_stretch | tt active=0 vdd=1.95 | 76.8791 | ppm/C |
-| drift_vref2_stretch | tt active=1 vdd=1.5 | 65.5715 | ppm/C |
-| drift_vref2_stretch | tt active=1 vdd=1.8 | 71.6603 | ppm/C |
-| drift_vref2_stretch | tt active=1 vdd=1.95 | 76.6844 | ppm/C |
-| drift_vref2_stretch | ss_cold active=0 vdd=1.5 | 83.7707 | ppm/C |
-| drift_vref2_stretch | ss_cold active=0 vdd=1.8 | 73.5777 | ppm/C |
-| drift_vref2_stretch | ss_cold active=0 vdd=1.95 | 72.4432 | ppm/C |
-| drift_vref2_stretch | ss_cold active=1 vdd=1.5 | 83.9184 | ppm/C |
-| drift_vref2_stretch | ss_cold active=1 vdd=1.8 | 73.6976 | ppm/C |
-| drift_vref2_stretch | ss_cold active=1 vdd=1.95 | 72.2429 | ppm/C |
-| drift_vref2_stretch | ff_hot active=0 vdd=1.5 | 72.4743 | ppm/C |
-| drift_vref2_stretch | ff_hot active=0 vdd=1.8 | 80.7136 | ppm/C |
-| drift_vref2_stretch | ff_hot active=0 vdd=1.95 | 85.3571 | ppm/C |
-| drift_vref2_stretch | ff_hot active=1 vdd=1.5 | 72.4379 | ppm/C |
-| drift_vref2_stretch | ff_hot active=1 vdd=1.8 | 80.7036 | ppm/C |
-| drift_vref2_stretch | ff_hot active=1 vdd=1.95 | 85.3412 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.5 | 95.3047 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.8 | 103.466 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.95 | 108.244 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.5 | 94.8653 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.8 | 103.135 | ppm/C |
-| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.95 | 107.934 | ppm/C |
-| mismatch_vref1 | "tt active=0 |  sigma/mean of 30 samples" | 0.02263754081507461 |
-| mismatch_vref1 | "tt active=1 |  sigma/mean of 30 samples" | 0.007502033976239793 |
-| mismatch_vref2 | "tt active=0 |  sigma/mean of 30 samples" | 0.023721553937684055 |
-| mismatch_vref2 | "tt active=1 |  sigma/mean of 30 samples" | 0.006295432017365591 |
-| psrr_vref1 | tt active=0 vdd=1.5 | 43.5667 | dB |
-| psrr_vref1 | tt active=0 vdd=1.8 | 44.1363 | dB |
-| psrr_vref1 | tt active=0 vdd=1.95 | 44.4027 | dB |
-| psrr_vref1 | tt active=1 vdd=1.5 | 43.5624 | dB |
-| psrr_vref1 | tt active=1 vdd=1.8 | 44.136 | dB |
-| psrr_vref1 | tt active=1 vdd=1.95 | 44.4038 | dB |
-| psrr_vref1 | ss_cold active=0 vdd=1.5 | 43.7668 | dB |
-| psrr_vref1 | ss_cold active=0 vdd=1.8 | 44.3744 | dB |
-| psrr_vref1 | ss_cold active=0 vdd=1.95 | 44.6572 | dB |
-| psrr_vref1 | ss_cold active=1 vdd=1.5 | 43.7673 | dB |
-| psrr_vref1 | ss_cold active=1 vdd=1.8 | 44.3752 | dB |
-| psrr_vref1 | ss_cold active=1 vdd=1.95 | 44.6593 | dB |
-| psrr_vref1 | ff_hot active=0 vdd=1.5 | 43.3066 | dB |
-| psrr_vref1 | ff_hot active=0 vdd=1.8 | 43.822 | dB |
-| psrr_vref1 | ff_hot active=0 vdd=1.95 | 44.0636 | dB |
-| psrr_vref1 | ff_hot active=1 vdd=1.5 | 43.3022 | dB |
-| psrr_vref1 | ff_hot active=1 vdd=1.8 | 43.8236 | dB |
-| psrr_vref1 | ff_hot active=1 vdd=1.95 | 44.0678 | dB |
-| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.5 | 43.6566 | dB |
-| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.8 | 44.2617 | dB |
-| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.95 | 44.544 | dB |
-| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.5 | 43.6558 | dB |
-| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.8 | 44.2596 | dB |
-| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.95 | 44.5434 | dB |
-| psrr_vref2 | tt active=0 vdd=1.5 | 43.5678 | dB |
-| psrr_vref2 | tt active=0 vdd=1.8 | 44.1373 | dB |
-| psrr_vref2 | tt active=0 vdd=1.95 | 44.4037 | dB |
-| psrr_vref2 | tt active=1 vdd=1.5 | 43.5624 | dB |
-| psrr_vref2 | tt active=1 vdd=1.8 | 44.136 | dB |
-| psrr_vref2 | tt active=1 vdd=1.95 | 44.4038 | dB |
-| psrr_vref2 | ss_cold active=0 vdd=1.5 | 43.7685 | dB |
-| psrr_vref2 | ss_cold active=0 vdd=1.8 | 44.376 | dB |
-| psrr_vref2 | ss_cold active=0 vdd=1.95 | 44.6587 | dB |
-| psrr_vref2 | ss_cold active=1 vdd=1.5 | 43.7673 | dB |
-| psrr_vref2 | ss_cold active=1 vdd=1.8 | 44.3753 | dB |
-| psrr_vref2 | ss_cold active=1 vdd=1.95 | 44.6593 | dB |
-| psrr_vref2 | ff_hot active=0 vdd=1.5 | 43.3072 | dB |
-| psrr_vref2 | ff_hot active=0 vdd=1.8 | 43.8226 | dB |
-| psrr_vref2 | ff_hot active=0 vdd=1.95 | 44.0642 | dB |
-| psrr_vref2 | ff_hot active=1 vdd=1.5 | 43.3022 | dB |
-| psrr_vref2 | ff_hot active=1 vdd=1.8 | 43.8236 | dB |
-| psrr_vref2 | ff_hot active=1 vdd=1.95 | 44.0678 | dB |
-| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.5 | 43.6572 | dB |
-| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.8 | 44.2622 | dB |
-| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.95 | 44.5445 | dB |
-| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.5 | 43.6558 | dB |
-| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.8 | 44.2596 | dB |
-| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.95 | 44.5434 | dB |
-| psrr_vref1_stretch | tt active=0 vdd=1.5 | 43.5667 | dB |
-| psrr_vref1_stretch | tt active=0 vdd=1.8 | 44.1363 | dB |
-| psrr_vref1_stretch | tt active=0 vdd=1.95 | 44.4027 | dB |
-| psrr_vref1_stretch | tt active=1 vdd=1.5 | 43.5624 | dB |
-| psrr_vref1_stretch | tt active=1 vdd=1.8 | 44.136 | dB |
-| psrr_vref1_stretch | tt active=1 vdd=1.95 | 44.4038 | dB |
-| psrr_vref1_stretch | ss_cold active=0 vdd=1.5 | 43.7668 | dB |
-| psrr_vref1_stretch | ss_cold active=0 vdd=1.8 | 44.3744 | dB |
-| psrr_vref1_stretch | ss_cold active=0 vdd=1.95 | 44.6572 | dB |
-| psrr_vref1_stretch | ss_cold active=1 vdd=1.5 | 43.7673 | dB |
-| psrr_vref1_stretch | ss_cold active=1 vdd=1.8 | 44.3752 | dB |
-| psrr_vref1_stretch | ss_cold active=1 vdd=1.95 | 44.6593 | dB |
-| psrr_vref1_stretch | ff_hot active=0 vdd=1.5 | 43.3066 | dB |
-| psrr_vref1_stretch | ff_hot active=0 vdd=1.8 | 43.822 | dB |
-| psrr_vref1_stretch | ff_hot active=0 vdd=1.95 | 44.0636 | dB |
-| psrr_vref1_stretch | ff_hot active=1 vdd=1.5 | 43.3022 | dB |
-| psrr_vref1_stretch | ff_hot active=1 vdd=1.8 | 43.8236 | dB |
-| psrr_vref1_stretch | ff_hot active=1 vdd=1.95 | 44.0678 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.5 | 43.6566 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.8 | 44.2617 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.95 | 44.544 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.5 | 43.6558 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.8 | 44.2596 | dB |
-| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.95 | 44.5434 | dB |
-| psrr_vref2_stretch | tt active=0 vdd=1.5 | 43.5678 | dB |
-| psrr_vref2_stretch | tt active=0 vdd=1.8 | 44.1373 | dB |
-| psrr_vref2_stretch | tt active=0 vdd=1.95 | 44.4037 | dB |
-| psrr_vref2_stretch | tt active=1 vdd=1.5 | 43.5624 | dB |
-| psrr_vref2_stretch | tt active=1 vdd=1.8 | 44.136 | dB |
-| psrr_vref2_stretch | tt active=1 vdd=1.95 | 44.4038 | dB |
-| psrr_vref2_stretch | ss_cold active=0 vdd=1.5 | 43.7685 | dB |
-| psrr_vref2_stretch | ss_cold active=0 vdd=1.8 | 44.376 | dB |
-| psrr_vref2_stretch | ss_cold active=0 vdd=1.95 | 44.6587 | dB |
-| psrr_vref2_stretch | ss_cold active=1 vdd=1.5 | 43.7673 | dB |
-| psrr_vref2_stretch | ss_cold active=1 vdd=1.8 | 44.3753 | dB |
-| psrr_vref2_stretch | ss_cold active=1 vdd=1.95 | 44.6593 | dB |
-| psrr_vref2_stretch | ff_hot active=0 vdd=1.5 | 43.3072 | dB |
-| psrr_vref2_stretch | ff_hot active=0 vdd=1.8 | 43.8226 | dB |
-| psrr_vref2_stretch | ff_hot active=0 vdd=1.95 | 44.0642 | dB |
-| psrr_vref2_stretch | ff_hot active=1 vdd=1.5 | 43.3022 | dB |
-| psrr_vref2_stretch | ff_hot active=1 vdd=1.8 | 43.8236 | dB |
-| psrr_vref2_stretch | ff_hot active=1 vdd=1.95 | 44.0678 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.5 | 43.6572 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.8 | 44.2622 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.95 | 44.5445 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.5 | 43.6558 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.8 | 44.2596 | dB |
-| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.95 | 44.5434 | dB |
-| noise_vref1 | tt vdd=1.5 | 193.768 | nV/rtHz |
-| noise_vref1 | tt vdd=1.8 | 192.939 | nV/rtHz |
-| noise_vref1 | tt vdd=1.95 | 192.595 | nV/rtHz |
-| noise_vref1 | ss_cold vdd=1.5 | 191.159 | nV/rtHz |
-| noise_vref1 | ss_cold vdd=1.8 | 190.464 | nV/rtHz |
-| noise_vref1 | ss_cold vdd=1.95 | 190.135 | nV/rtHz |
-| noise_vref1 | ff_hot vdd=1.5 | 199.383 | nV/rtHz |
-| noise_vref1 | ff_hot vdd=1.8 | 198.911 | nV/rtHz |
-| noise_vref1 | ff_hot vdd=1.95 | 198.63 | nV/rtHz |
-| noise_vref1 | ss_cold_low_rc vdd=1.5 | 182.004 | nV/rtHz |
-| noise_vref1 | ss_cold_low_rc vdd=1.8 | 181.414 | nV/rtHz |
-| noise_vref1 | ss_cold_low_rc vdd=1.95 | 181.137 | nV/rtHz |
-| noise_vref2 | tt vdd=1.5 | 193.743 | nV/rtHz |
-| noise_vref2 | tt vdd=1.8 | 192.915 | nV/rtHz |
-| noise_vref2 | tt vdd=1.95 | 192.572 | nV/rtHz |
-| noise_vref2 | ss_cold vdd=1.5 | 191.121 | nV/rtHz |
-| noise_vref2 | ss_cold vdd=1.8 | 190.427 | nV/rtHz |
-| noise_vref2 | ss_cold vdd=1.95 | 190.099 | nV/rtHz |
-| noise_vref2 | ff_hot vdd=1.5 | 199.368 | nV/rtHz |
-| noise_vref2 | ff_hot vdd=1.8 | 198.897 | nV/rtHz |
-| noise_vref2 | ff_hot vdd=1.95 | 198.616 | nV/rtHz |
-| noise_vref2 | ss_cold_low_rc vdd=1.5 | 181.992 | nV/rtHz |
-| noise_vref2 | ss_cold_low_rc vdd=1.8 | 181.402 | nV/rtHz |
-| noise_vref2 | ss_cold_low_rc vdd=1.95 | 181.125 | nV/rtHz |
-| idd_sleep | tt temp=27 vdd=1.8 | 105.953 | nA |
-| idd_sleep | ss_cold temp=27 vdd=1.8 | 94.0355 | nA |
-| idd_sleep | ff_hot temp=27 vdd=1.8 | 124.409 | nA |
-| idd_sleep | ss_cold_low_rc temp=27 vdd=1.8 | 128.412 | nA |
-| idd_active | tt temp=27 vdd=1.8 | 1055.26 | nA |
-| idd_active | ss_cold temp=27 vdd=1.8 | 938.819 | nA |
-| idd_active | ff_hot temp=27 vdd=1.8 | 1216.11 | nA |
-| idd_active | ss_cold_low_rc temp=27 vdd=1.8 | 1281.9 | nA |
-| model | tt active=0 vdd=1.5 | 0.0767303 | mV |
-| model | tt active=0 vdd=1.8 | 0.0731942 | mV |
-| model | tt active=0 vdd=1.95 | 0.0535605 | mV |
-| model | tt active=1 vdd=1.5 | 0.0717229 | mV |
-| model | tt active=1 vdd=1.8 | 0.0684234 | mV |
-| model | tt active=1 vdd=1.95 | 0.0486591 | mV |
-| model | ss_cold active=0 vdd=1.5 | 0.0499418 | mV |
-| model | ss_cold active=0 vdd=1.8 | 0.0584751 | mV |
-| model | ss_cold active=0 vdd=1.95 | 0.0523065 | mV |
-| model | ss_cold active=1 vdd=1.5 | 0.0453253 | mV |
-| model | ss_cold active=1 vdd=1.8 | 0.0520348 | mV |
-| model | ss_cold active=1 vdd=1.95 | 0.0455371 | mV |
-| model | ff_hot active=0 vdd=1.5 | 0.0917725 | mV |
-| model | ff_hot active=0 vdd=1.8 | 0.0930314 | mV |
-| model | ff_hot active=0 vdd=1.95 | 0.0819154 | mV |
-| model | ff_hot active=1 vdd=1.5 | 0.0863199 | mV |
-| model | ff_hot active=1 vdd=1.8 | 0.0880644 | mV |
-| model | ff_hot active=1 vdd=1.95 | 0.0769114 | mV |
-| model | ss_cold_low_rc active=0 vdd=1.5 | 0.103573 | mV |
-| model | ss_cold_low_rc active=0 vdd=1.8 | 0.0867958 | mV |
-| model | ss_cold_low_rc active=0 vdd=1.95 | 0.102248 | mV |
-| model | ss_cold_low_rc active=1 vdd=1.5 | 0.0968654 | mV |
-| model | ss_cold_low_rc active=1 vdd=1.8 | 0.0808323 | mV |
-| model | ss_cold_low_rc active=1 vdd=1.95 | 0.0944318 | mV |
-| mode_settle | tt vdd=1.5 | 104.362 | us |
-| mode_settle | tt vdd=1.8 | 110.761 | us |
-| mode_settle | tt vdd=1.95 | 114.19 | us |
-| mode_settle | ss_cold vdd=1.5 | 119.016 | us |
-| mode_settle | ss_cold vdd=1.8 | 128.696 | us |
-| mode_settle | ss_cold vdd=1.95 | 132.278 | us |
-| mode_settle | ff_hot vdd=1.5 | 90.7514 | us |
-| mode_settle | ff_hot vdd=1.8 | 95.2555 | us |
-| mode_settle | ff_hot vdd=1.95 | 97.7572 | us |
-| mode_settle | ss_cold_low_rc vdd=1.5 | 87.0518 | us |
-| mode_settle | ss_cold_low_rc vdd=1.8 | 93.1789 | us |
-| mode_settle | ss_cold_low_rc vdd=1.95 | 94.5691 | us |
-| range_step_nominal | tt vdd=1.5 | 0.0102229 | mV |
-| range_step_nominal | tt vdd=1.8 | 0.00576596 | mV |
-| range_step_nominal | tt vdd=1.95 | 0.00607636 | mV |
-| range_step_nominal | ss_cold vdd=1.5 | 0.0215679 | mV |
-| range_step_nominal | ss_cold vdd=1.8 | 0.00464683 | mV |
-| range_step_nominal | ss_cold vdd=1.95 | 0.0150359 | mV |
-| range_step_nominal | ff_hot vdd=1.5 | 0.00405374 | mV |
-| range_step_nominal | ff_hot vdd=1.8 | 0.0296756 | mV |
-| range_step_nominal | ff_hot vdd=1.95 | 0.0052604 | mV |
-| range_step_nominal | ss_cold_low_rc vdd=1.5 | 0.0225801 | mV |
-| range_step_nominal | ss_cold_low_rc vdd=1.8 | 0.00804753 | mV |
-| range_step_nominal | ss_cold_low_rc vdd=1.95 | 0.0127583 | mV |
-| kickback | tt vdd=1.5 | -72.6003 | dB |
-| kickback | tt vdd=1.8 | -72.3159 | dB |
-| kickback | tt vdd=1.95 | -72.1903 | dB |
-| kickback | ss_cold vdd=1.5 | -73.8901 | dB |
-| kickback | ss_cold vdd=1.8 | -73.5944 | dB |
-| kickback | ss_cold vdd=1.95 | -73.4611 | dB |
-| kickback | ff_hot vdd=1.5 | -70.914 | dB |
-| kickback | ff_hot vdd=1.8 | -70.6711 | dB |
-| kickback | ff_hot vdd=1.95 | -70.5644 | dB |
-| kickback | ss_cold_low_rc vdd=1.5 | -71.4857 | dB |
-| kickback | ss_cold_low_rc vdd=1.8 | -71.2198 | dB |
-| kickback | ss_cold_low_rc vdd=1.95 | -71.0948 | dB |
-| model_r1tc | tt active=0 vdd=1.5 | 0.098054 | mV |
-| model_r1tc | tt active=0 vdd=1.8 | 0.101256 | mV |
-| model_r1tc | tt active=0 vdd=1.95 | 0.0707058 | mV |
-| model_r1tc | tt active=1 vdd=1.5 | 0.0909609 | mV |
-| model_r1tc | tt active=1 vdd=1.8 | 0.0948345 | mV |
-| model_r1tc | tt active=1 vdd=1.95 | 0.0642177 | mV |
-| model_r1tc | ss_cold active=0 vdd=1.5 | 0.0965584 | mV |
-| model_r1tc | ss_cold active=0 vdd=1.8 | 0.0759702 | mV |
-| model_r1tc | ss_cold active=0 vdd=1.95 | 0.0714279 | mV |
-| model_r1tc | ss_cold active=1 vdd=1.5 | 0.0896296 | mV |
-| model_r1tc | ss_cold active=1 vdd=1.8 | 0.0695488 | mV |
-| model_r1tc | ss_cold active=1 vdd=1.95 | 0.0648808 | mV |
-| model_r1tc | ff_hot active=0 vdd=1.5 | 0.0921461 | mV |
-| model_r1tc | ff_hot active=0 vdd=1.8 | 0.094015 | mV |
-| model_r1tc | ff_hot active=0 vdd=1.95 | 0.0777534 | mV |
-| model_r1tc | ff_hot active=1 vdd=1.5 | 0.0867778 | mV |
-| model_r1tc | ff_hot active=1 vdd=1.8 | 0.0892235 | mV |
-| model_r1tc | ff_hot active=1 vdd=1.95 | 0.0728095 | mV |
-| model_r1tc | ss_cold_low_rc active=0 vdd=1.5 | 0.110274 | mV |
-| model_r1tc | ss_cold_low_rc active=0 vdd=1.8 | 0.0910585 | mV |
-| model_r1tc | ss_cold_low_rc active=0 vdd=1.95 | 0.0911692 | mV |
-| model_r1tc | ss_cold_low_rc active=1 vdd=1.5 | 0.100176 | mV |
-| model_r1tc | ss_cold_low_rc active=1 vdd=1.8 | 0.083477 | mV |
-| model_r1tc | ss_cold_low_rc active=1 vdd=1.95 | 0.0835068 | mV |
-| model_shape | tt active=0 vdd=1.5 | 5.36198 | ppm/C |
-| model_shape | tt active=0 vdd=1.8 | 5.91373 | ppm/C |
-| model_shape | tt active=0 vdd=1.95 | 4.60387 | ppm/C |
-| model_shape | tt active=1 vdd=1.5 | 5.08141 | ppm/C |
-| model_shape | tt active=1 vdd=1.8 | 5.70553 | ppm/C |
-| model_shape | tt active=1 vdd=1.95 | 4.4124 | ppm/C |
-| model_shape | ss_cold active=0 vdd=1.5 | 8.87435 | ppm/C |
-| model_shape | ss_cold active=0 vdd=1.8 | 7.73527 | ppm/C |
-| model_shape | ss_cold active=0 vdd=1.95 | 7.42358 | ppm/C |
-| model_shape | ss_cold active=1 vdd=1.5 | 8.55881 | ppm/C |
-| model_shape | ss_cold active=1 vdd=1.8 | 7.51518 | ppm/C |
-| model_shape | ss_cold active=1 vdd=1.95 | 7.22677 | ppm/C |
-| model_shape | ff_hot active=0 vdd=1.5 | 3.51222 | ppm/C |
-| model_shape | ff_hot active=0 vdd=1.8 | 3.5265 | ppm/C |
-| model_shape | ff_hot active=0 vdd=1.95 | 4.09472 | ppm/C |
-| model_shape | ff_hot active=1 vdd=1.5 | 3.35203 | ppm/C |
-| model_shape | ff_hot active=1 vdd=1.8 | 3.40199 | ppm/C |
-| model_shape | ff_hot active=1 vdd=1.95 | 3.38892 | ppm/C |
-| model_shape | ss_cold_low_rc active=0 vdd=1.5 | 2.93619 | ppm/C |
-| model_shape | ss_cold_low_rc active=0 vdd=1.8 | 3.058 | ppm/C |
-| model_shape | ss_cold_low_rc active=0 vdd=1.95 | 5.09352 | ppm/C |
-| model_shape | ss_cold_low_rc active=1 vdd=1.5 | 2.61944 | ppm/C |
-| model_shape | ss_cold_low_rc active=1 vdd=1.8 | 3.26216 | ppm/C |
-| model_shape | ss_cold_low_rc active=1 vdd=1.95 | 5.12758 | ppm/C |
+| function_tt | tt | 0.127002 | V |
+| function_tt | tt | 0.126926 | V |
+| function_tt | tt | 0.126932 | V |
+| function | tt vdd=1.5 | 0.125076 | V |
+| function | tt vdd=1.5 | 0.124968 | V |
+| function | tt vdd=1.5 | 0.124987 | V |
+| function | tt vdd=1.8 | 0.127002 | V |
+| function | tt vdd=1.8 | 0.126926 | V |
+| function | tt vdd=1.8 | 0.126932 | V |
+| function | tt vdd=1.95 | 0.12792 | V |
+| function | tt vdd=1.95 | 0.127806 | V |
+| function | tt vdd=1.95 | 0.127835 | V |
+| function | ss_cold vdd=1.5 | 0.121775 | V |
+| function | ss_cold vdd=1.5 | 0.121631 | V |
+| function | ss_cold vdd=1.5 | 0.121679 | V |
+| function | ss_cold vdd=1.8 | 0.123653 | V |
+| function | ss_cold vdd=1.8 | 0.123603 | V |
+| function | ss_cold vdd=1.8 | 0.123584 | V |
+| function | ss_cold vdd=1.95 | 0.124545 | V |
+| function | ss_cold vdd=1.95 | 0.124513 | V |
+| function | ss_cold vdd=1.95 | 0.12447 | V |
+| function | ff_hot vdd=1.5 | 0.128634 | V |
+| function | ff_hot vdd=1.5 | 0.128516 | V |
+| function | ff_hot vdd=1.5 | 0.128514 | V |
+| function | ff_hot vdd=1.8 | 0.130623 | V |
+| function | ff_hot vdd=1.8 | 0.130518 | V |
+| function | ff_hot vdd=1.8 | 0.13052 | V |
+| function | ff_hot vdd=1.95 | 0.131576 | V |
+| function | ff_hot vdd=1.95 | 0.131443 | V |
+| function | ff_hot vdd=1.95 | 0.131475 | V |
+| function | ss_cold_low_rc vdd=1.5 | 0.123413 | V |
+| function | ss_cold_low_rc vdd=1.5 | 0.123262 | V |
+| function | ss_cold_low_rc vdd=1.5 | 0.12331 | V |
+| function | ss_cold_low_rc vdd=1.8 | 0.125315 | V |
+| function | ss_cold_low_rc vdd=1.8 | 0.125198 | V |
+| function | ss_cold_low_rc vdd=1.8 | 0.125235 | V |
+| function | ss_cold_low_rc vdd=1.8 | 0.125314 | V |
+| function | ss_cold_low_rc vdd=1.95 | 0.126219 | V |
+| function | ss_cold_low_rc vdd=1.95 | 0.126138 | V |
+| function | ss_cold_low_rc vdd=1.95 | 0.126146 | V |
+| function | ss_cold_low_rc vdd=1.95 | 0.126218 | V |
+| startup | tt vdd=1.5 | 0.0957884 | ms |
+| startup | tt vdd=1.8 | 0.0935873 | ms |
+| startup | tt vdd=1.95 | 0.0924332 | ms |
+| startup | ss_cold vdd=1.5 | 0.109811 | ms |
+| startup | ss_cold vdd=1.8 | 0.105112 | ms |
+| startup | ss_cold vdd=1.95 | 0.101619 | ms |
+| startup | ff_hot vdd=1.5 | 0.082687 | ms |
+| startup | ff_hot vdd=1.8 | 0.0791248 | ms |
+| startup | ff_hot vdd=1.95 | 0.0788453 | ms |
+| startup | ss_cold_low_rc vdd=1.5 | 0.0802551 | ms |
+| startup | ss_cold_low_rc vdd=1.8 | 0.0762067 | ms |
+| startup | ss_cold_low_rc vdd=1.95 | 0.0753093 | ms |
+| loop | tt active=0 vdd=1.5 | -9.63047 | dB |
+| loop | tt active=0 vdd=1.8 | -9.75636 | dB |
+| loop | tt active=0 vdd=1.95 | -9.81829 | dB |
+| loop | tt active=1 vdd=1.5 | -9.72165 | dB |
+| loop | tt active=1 vdd=1.8 | -9.83557 | dB |
+| loop | tt active=1 vdd=1.95 | -9.89389 | dB |
+| loop | ss_cold active=0 vdd=1.5 | -9.80266 | dB |
+| loop | ss_cold active=0 vdd=1.8 | -9.90258 | dB |
+| loop | ss_cold active=0 vdd=1.95 | -9.95003 | dB |
+| loop | ss_cold active=1 vdd=1.5 | -9.90352 | dB |
+| loop | ss_cold active=1 vdd=1.8 | -9.99564 | dB |
+| loop | ss_cold active=1 vdd=1.95 | -10.0395 | dB |
+| loop | ff_hot active=0 vdd=1.5 | -9.46835 | dB |
+| loop | ff_hot active=0 vdd=1.8 | -9.55084 | dB |
+| loop | ff_hot active=0 vdd=1.95 | -9.59053 | dB |
+| loop | ff_hot active=1 vdd=1.5 | -9.54495 | dB |
+| loop | ff_hot active=1 vdd=1.8 | -9.62062 | dB |
+| loop | ff_hot active=1 vdd=1.95 | -9.65737 | dB |
+| loop | ss_cold_low_rc active=0 vdd=1.5 | -9.78407 | dB |
+| loop | ss_cold_low_rc active=0 vdd=1.8 | -9.88153 | dB |
+| loop | ss_cold_low_rc active=0 vdd=1.95 | -9.92863 | dB |
+| loop | ss_cold_low_rc active=1 vdd=1.5 | -9.89168 | dB |
+| loop | ss_cold_low_rc active=1 vdd=1.8 | -9.97407 | dB |
+| loop | ss_cold_low_rc active=1 vdd=1.95 | -10.025 | dB |
+| drift_vref1 | tt active=0 vdd=1.5 | 64.6801 | ppm/C |
+| drift_vref1 | tt active=0 vdd=1.8 | 73.5854 | ppm/C |
+| drift_vref1 | tt active=0 vdd=1.95 | 78.5529 | ppm/C |
+| drift_vref1 | tt active=1 vdd=1.5 | 69.3026 | ppm/C |
+| drift_vref1 | tt active=1 vdd=1.8 | 67.4489 | ppm/C |
+| drift_vref1 | tt active=1 vdd=1.95 | 72.8062 | ppm/C |
+| drift_vref1 | ss_cold active=0 vdd=1.5 | 81.2835 | ppm/C |
+| drift_vref1 | ss_cold active=0 vdd=1.8 | 71.164 | ppm/C |
+| drift_vref1 | ss_cold active=0 vdd=1.95 | 74.3826 | ppm/C |
+| drift_vref1 | ss_cold active=1 vdd=1.5 | 87.8109 | ppm/C |
+| drift_vref1 | ss_cold active=1 vdd=1.8 | 76.747 | ppm/C |
+| drift_vref1 | ss_cold active=1 vdd=1.95 | 70.9418 | ppm/C |
+| drift_vref1 | ff_hot active=0 vdd=1.5 | 73.9581 | ppm/C |
+| drift_vref1 | ff_hot active=0 vdd=1.8 | 82.0893 | ppm/C |
+| drift_vref1 | ff_hot active=0 vdd=1.95 | 86.6777 | ppm/C |
+| drift_vref1 | ff_hot active=1 vdd=1.5 | 67.3403 | ppm/C |
+| drift_vref1 | ff_hot active=1 vdd=1.8 | 76.6687 | ppm/C |
+| drift_vref1 | ff_hot active=1 vdd=1.95 | 81.6153 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=0 vdd=1.5 | 96.8349 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=0 vdd=1.8 | 104.953 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=0 vdd=1.95 | 109.712 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=1 vdd=1.5 | 87.5901 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=1 vdd=1.8 | 97.4444 | ppm/C |
+| drift_vref1 | ss_cold_low_rc active=1 vdd=1.95 | 102.698 | ppm/C |
+| drift_vref2 | tt active=0 vdd=1.5 | 64.6801 | ppm/C |
+| drift_vref2 | tt active=0 vdd=1.8 | 73.5854 | ppm/C |
+| drift_vref2 | tt active=0 vdd=1.95 | 78.5529 | ppm/C |
+| drift_vref2 | tt active=1 vdd=1.5 | 69.3026 | ppm/C |
+| drift_vref2 | tt active=1 vdd=1.8 | 67.4489 | ppm/C |
+| drift_vref2 | tt active=1 vdd=1.95 | 72.8062 | ppm/C |
+| drift_vref2 | ss_cold active=0 vdd=1.5 | 81.2835 | ppm/C |
+| drift_vref2 | ss_cold active=0 vdd=1.8 | 71.164 | ppm/C |
+| drift_vref2 | ss_cold active=0 vdd=1.95 | 74.3825 | ppm/C |
+| drift_vref2 | ss_cold active=1 vdd=1.5 | 87.8109 | ppm/C |
+| drift_vref2 | ss_cold active=1 vdd=1.8 | 76.747 | ppm/C |
+| drift_vref2 | ss_cold active=1 vdd=1.95 | 70.9419 | ppm/C |
+| drift_vref2 | ff_hot active=0 vdd=1.5 | 73.9581 | ppm/C |
+| drift_vref2 | ff_hot active=0 vdd=1.8 | 82.0893 | ppm/C |
+| drift_vref2 | ff_hot active=0 vdd=1.95 | 86.6777 | ppm/C |
+| drift_vref2 | ff_hot active=1 vdd=1.5 | 67.3404 | ppm/C |
+| drift_vref2 | ff_hot active=1 vdd=1.8 | 76.6687 | ppm/C |
+| drift_vref2 | ff_hot active=1 vdd=1.95 | 81.6153 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=0 vdd=1.5 | 96.8349 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=0 vdd=1.8 | 104.953 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=0 vdd=1.95 | 109.712 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=1 vdd=1.5 | 87.5901 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=1 vdd=1.8 | 97.4444 | ppm/C |
+| drift_vref2 | ss_cold_low_rc active=1 vdd=1.95 | 102.698 | ppm/C |
+| drift_vref1_stretch | tt active=0 vdd=1.5 | 64.6801 | ppm/C |
+| drift_vref1_stretch | tt active=0 vdd=1.8 | 73.5854 | ppm/C |
+| drift_vref1_stretch | tt active=0 vdd=1.95 | 78.5529 | ppm/C |
+| drift_vref1_stretch | tt active=1 vdd=1.5 | 69.3026 | ppm/C |
+| drift_vref1_stretch | tt active=1 vdd=1.8 | 67.4489 | ppm/C |
+| drift_vref1_stretch | tt active=1 vdd=1.95 | 72.8062 | ppm/C |
+| drift_vref1_stretch | ss_cold active=0 vdd=1.5 | 81.2835 | ppm/C |
+| drift_vref1_stretch | ss_cold active=0 vdd=1.8 | 71.164 | ppm/C |
+| drift_vref1_stretch | ss_cold active=0 vdd=1.95 | 74.3826 | ppm/C |
+| drift_vref1_stretch | ss_cold active=1 vdd=1.5 | 87.8109 | ppm/C |
+| drift_vref1_stretch | ss_cold active=1 vdd=1.8 | 76.747 | ppm/C |
+| drift_vref1_stretch | ss_cold active=1 vdd=1.95 | 70.9418 | ppm/C |
+| drift_vref1_stretch | ff_hot active=0 vdd=1.5 | 73.9581 | ppm/C |
+| drift_vref1_stretch | ff_hot active=0 vdd=1.8 | 82.0893 | ppm/C |
+| drift_vref1_stretch | ff_hot active=0 vdd=1.95 | 86.6777 | ppm/C |
+| drift_vref1_stretch | ff_hot active=1 vdd=1.5 | 67.3403 | ppm/C |
+| drift_vref1_stretch | ff_hot active=1 vdd=1.8 | 76.6687 | ppm/C |
+| drift_vref1_stretch | ff_hot active=1 vdd=1.95 | 81.6153 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.5 | 96.8349 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.8 | 104.953 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=0 vdd=1.95 | 109.712 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.5 | 87.5901 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.8 | 97.4444 | ppm/C |
+| drift_vref1_stretch | ss_cold_low_rc active=1 vdd=1.95 | 102.698 | ppm/C |
+| drift_vref2_stretch | tt active=0 vdd=1.5 | 64.6801 | ppm/C |
+| drift_vref2_stretch | tt active=0 vdd=1.8 | 73.5854 | ppm/C |
+| drift_vref2_stretch | tt active=0 vdd=1.95 | 78.5529 | ppm/C |
+| drift_vref2_stretch | tt active=1 vdd=1.5 | 69.3026 | ppm/C |
+| drift_vref2_stretch | tt active=1 vdd=1.8 | 67.4489 | ppm/C |
+| drift_vref2_stretch | tt active=1 vdd=1.95 | 72.8062 | ppm/C |
+| drift_vref2_stretch | ss_cold active=0 vdd=1.5 | 81.2835 | ppm/C |
+| drift_vref2_stretch | ss_cold active=0 vdd=1.8 | 71.164 | ppm/C |
+| drift_vref2_stretch | ss_cold active=0 vdd=1.95 | 74.3825 | ppm/C |
+| drift_vref2_stretch | ss_cold active=1 vdd=1.5 | 87.8109 | ppm/C |
+| drift_vref2_stretch | ss_cold active=1 vdd=1.8 | 76.747 | ppm/C |
+| drift_vref2_stretch | ss_cold active=1 vdd=1.95 | 70.9419 | ppm/C |
+| drift_vref2_stretch | ff_hot active=0 vdd=1.5 | 73.9581 | ppm/C |
+| drift_vref2_stretch | ff_hot active=0 vdd=1.8 | 82.0893 | ppm/C |
+| drift_vref2_stretch | ff_hot active=0 vdd=1.95 | 86.6777 | ppm/C |
+| drift_vref2_stretch | ff_hot active=1 vdd=1.5 | 67.3404 | ppm/C |
+| drift_vref2_stretch | ff_hot active=1 vdd=1.8 | 76.6687 | ppm/C |
+| drift_vref2_stretch | ff_hot active=1 vdd=1.95 | 81.6153 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.5 | 96.8349 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.8 | 104.953 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=0 vdd=1.95 | 109.712 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.5 | 87.5901 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.8 | 97.4444 | ppm/C |
+| drift_vref2_stretch | ss_cold_low_rc active=1 vdd=1.95 | 102.698 | ppm/C |
+| mismatch_vref1 | "tt active=0 |  sigma/mean of 30 samples" | 0.02081214114450401 |
+| mismatch_vref1 | "tt active=1 |  sigma/mean of 30 samples" | 0.007598845834847729 |
+| mismatch_vref2 | "tt active=0 |  sigma/mean of 30 samples" | 0.02161424220878483 |
+| mismatch_vref2 | "tt active=1 |  sigma/mean of 30 samples" | 0.008857521661340302 |
+| psrr_vref1 | tt active=0 vdd=1.5 | 43.5658 | dB |
+| psrr_vref1 | tt active=0 vdd=1.8 | 44.1352 | dB |
+| psrr_vref1 | tt active=0 vdd=1.95 | 44.4016 | dB |
+| psrr_vref1 | tt active=1 vdd=1.5 | 43.4583 | dB |
+| psrr_vref1 | tt active=1 vdd=1.8 | 44.0895 | dB |
+| psrr_vref1 | tt active=1 vdd=1.95 | 44.3703 | dB |
+| psrr_vref1 | ss_cold active=0 vdd=1.5 | 43.7663 | dB |
+| psrr_vref1 | ss_cold active=0 vdd=1.8 | 44.3735 | dB |
+| psrr_vref1 | ss_cold active=0 vdd=1.95 | 44.6562 | dB |
+| psrr_vref1 | ss_cold active=1 vdd=1.5 | 43.6682 | dB |
+| psrr_vref1 | ss_cold active=1 vdd=1.8 | 44.3328 | dB |
+| psrr_vref1 | ss_cold active=1 vdd=1.95 | 44.6291 | dB |
+| psrr_vref1 | ff_hot active=0 vdd=1.5 | 43.3086 | dB |
+| psrr_vref1 | ff_hot active=0 vdd=1.8 | 43.8243 | dB |
+| psrr_vref1 | ff_hot active=0 vdd=1.95 | 44.0661 | dB |
+| psrr_vref1 | ff_hot active=1 vdd=1.5 | 43.1829 | dB |
+| psrr_vref1 | ff_hot active=1 vdd=1.8 | 43.768 | dB |
+| psrr_vref1 | ff_hot active=1 vdd=1.95 | 44.0268 | dB |
+| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.5 | 43.6558 | dB |
+| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.8 | 44.2613 | dB |
+| psrr_vref1 | ss_cold_low_rc active=0 vdd=1.95 | 44.5429 | dB |
+| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.5 | 43.5222 | dB |
+| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.8 | 44.2025 | dB |
+| psrr_vref1 | ss_cold_low_rc active=1 vdd=1.95 | 44.5027 | dB |
+| psrr_vref2 | tt active=0 vdd=1.5 | 43.5675 | dB |
+| psrr_vref2 | tt active=0 vdd=1.8 | 44.1369 | dB |
+| psrr_vref2 | tt active=0 vdd=1.95 | 44.4032 | dB |
+| psrr_vref2 | tt active=1 vdd=1.5 | 43.4583 | dB |
+| psrr_vref2 | tt active=1 vdd=1.8 | 44.0895 | dB |
+| psrr_vref2 | tt active=1 vdd=1.95 | 44.3703 | dB |
+| psrr_vref2 | ss_cold active=0 vdd=1.5 | 43.7691 | dB |
+| psrr_vref2 | ss_cold active=0 vdd=1.8 | 44.3762 | dB |
+| psrr_vref2 | ss_cold active=0 vdd=1.95 | 44.6588 | dB |
+| psrr_vref2 | ss_cold active=1 vdd=1.5 | 43.6682 | dB |
+| psrr_vref2 | ss_cold active=1 vdd=1.8 | 44.3329 | dB |
+| psrr_vref2 | ss_cold active=1 vdd=1.95 | 44.6291 | dB |
+| psrr_vref2 | ff_hot active=0 vdd=1.5 | 43.3096 | dB |
+| psrr_vref2 | ff_hot active=0 vdd=1.8 | 43.8253 | dB |
+| psrr_vref2 | ff_hot active=0 vdd=1.95 | 44.0671 | dB |
+| psrr_vref2 | ff_hot active=1 vdd=1.5 | 43.1829 | dB |
+| psrr_vref2 | ff_hot active=1 vdd=1.8 | 43.7681 | dB |
+| psrr_vref2 | ff_hot active=1 vdd=1.95 | 44.0268 | dB |
+| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.5 | 43.6568 | dB |
+| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.8 | 44.2623 | dB |
+| psrr_vref2 | ss_cold_low_rc active=0 vdd=1.95 | 44.5438 | dB |
+| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.5 | 43.5222 | dB |
+| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.8 | 44.2025 | dB |
+| psrr_vref2 | ss_cold_low_rc active=1 vdd=1.95 | 44.5027 | dB |
+| psrr_vref1_stretch | tt active=0 vdd=1.5 | 43.5658 | dB |
+| psrr_vref1_stretch | tt active=0 vdd=1.8 | 44.1352 | dB |
+| psrr_vref1_stretch | tt active=0 vdd=1.95 | 44.4016 | dB |
+| psrr_vref1_stretch | tt active=1 vdd=1.5 | 43.4583 | dB |
+| psrr_vref1_stretch | tt active=1 vdd=1.8 | 44.0895 | dB |
+| psrr_vref1_stretch | tt active=1 vdd=1.95 | 44.3703 | dB |
+| psrr_vref1_stretch | ss_cold active=0 vdd=1.5 | 43.7663 | dB |
+| psrr_vref1_stretch | ss_cold active=0 vdd=1.8 | 44.3735 | dB |
+| psrr_vref1_stretch | ss_cold active=0 vdd=1.95 | 44.6562 | dB |
+| psrr_vref1_stretch | ss_cold active=1 vdd=1.5 | 43.6682 | dB |
+| psrr_vref1_stretch | ss_cold active=1 vdd=1.8 | 44.3328 | dB |
+| psrr_vref1_stretch | ss_cold active=1 vdd=1.95 | 44.6291 | dB |
+| psrr_vref1_stretch | ff_hot active=0 vdd=1.5 | 43.3086 | dB |
+| psrr_vref1_stretch | ff_hot active=0 vdd=1.8 | 43.8243 | dB |
+| psrr_vref1_stretch | ff_hot active=0 vdd=1.95 | 44.0661 | dB |
+| psrr_vref1_stretch | ff_hot active=1 vdd=1.5 | 43.1829 | dB |
+| psrr_vref1_stretch | ff_hot active=1 vdd=1.8 | 43.768 | dB |
+| psrr_vref1_stretch | ff_hot active=1 vdd=1.95 | 44.0268 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.5 | 43.6558 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.8 | 44.2613 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=0 vdd=1.95 | 44.5429 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.5 | 43.5222 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.8 | 44.2025 | dB |
+| psrr_vref1_stretch | ss_cold_low_rc active=1 vdd=1.95 | 44.5027 | dB |
+| psrr_vref2_stretch | tt active=0 vdd=1.5 | 43.5675 | dB |
+| psrr_vref2_stretch | tt active=0 vdd=1.8 | 44.1369 | dB |
+| psrr_vref2_stretch | tt active=0 vdd=1.95 | 44.4032 | dB |
+| psrr_vref2_stretch | tt active=1 vdd=1.5 | 43.4583 | dB |
+| psrr_vref2_stretch | tt active=1 vdd=1.8 | 44.0895 | dB |
+| psrr_vref2_stretch | tt active=1 vdd=1.95 | 44.3703 | dB |
+| psrr_vref2_stretch | ss_cold active=0 vdd=1.5 | 43.7691 | dB |
+| psrr_vref2_stretch | ss_cold active=0 vdd=1.8 | 44.3762 | dB |
+| psrr_vref2_stretch | ss_cold active=0 vdd=1.95 | 44.6588 | dB |
+| psrr_vref2_stretch | ss_cold active=1 vdd=1.5 | 43.6682 | dB |
+| psrr_vref2_stretch | ss_cold active=1 vdd=1.8 | 44.3329 | dB |
+| psrr_vref2_stretch | ss_cold active=1 vdd=1.95 | 44.6291 | dB |
+| psrr_vref2_stretch | ff_hot active=0 vdd=1.5 | 43.3096 | dB |
+| psrr_vref2_stretch | ff_hot active=0 vdd=1.8 | 43.8253 | dB |
+| psrr_vref2_stretch | ff_hot active=0 vdd=1.95 | 44.0671 | dB |
+| psrr_vref2_stretch | ff_hot active=1 vdd=1.5 | 43.1829 | dB |
+| psrr_vref2_stretch | ff_hot active=1 vdd=1.8 | 43.7681 | dB |
+| psrr_vref2_stretch | ff_hot active=1 vdd=1.95 | 44.0268 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.5 | 43.6568 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.8 | 44.2623 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=0 vdd=1.95 | 44.5438 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.5 | 43.5222 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.8 | 44.2025 | dB |
+| psrr_vref2_stretch | ss_cold_low_rc active=1 vdd=1.95 | 44.5027 | dB |
+| noise_vref1 | tt vdd=1.5 | 194.07 | nV/rtHz |
+| noise_vref1 | tt vdd=1.8 | 193.191 | nV/rtHz |
+| noise_vref1 | tt vdd=1.95 | 192.829 | nV/rtHz |
+| noise_vref1 | ss_cold vdd=1.5 | 191.437 | nV/rtHz |
+| noise_vref1 | ss_cold vdd=1.8 | 190.68 | nV/rtHz |
+| noise_vref1 | ss_cold vdd=1.95 | 190.335 | nV/rtHz |
+| noise_vref1 | ff_hot vdd=1.5 | 199.735 | nV/rtHz |
+| noise_vref1 | ff_hot vdd=1.8 | 199.197 | nV/rtHz |
+| noise_vref1 | ff_hot vdd=1.95 | 198.947 | nV/rtHz |
+| noise_vref1 | ss_cold_low_rc vdd=1.5 | 182.355 | nV/rtHz |
+| noise_vref1 | ss_cold_low_rc vdd=1.8 | 181.687 | nV/rtHz |
+| noise_vref1 | ss_cold_low_rc vdd=1.95 | 181.39 | nV/rtHz |
+| noise_vref2 | tt vdd=1.5 | 194.028 | nV/rtHz |
+| noise_vref2 | tt vdd=1.8 | 193.151 | nV/rtHz |
+| noise_vref2 | tt vdd=1.95 | 192.79 | nV/rtHz |
+| noise_vref2 | ss_cold vdd=1.5 | 191.371 | nV/rtHz |
+| noise_vref2 | ss_cold vdd=1.8 | 190.617 | nV/rtHz |
+| noise_vref2 | ss_cold vdd=1.95 | 190.273 | nV/rtHz |
+| noise_vref2 | ff_hot vdd=1.5 | 199.709 | nV/rtHz |
+| noise_vref2 | ff_hot vdd=1.8 | 199.172 | nV/rtHz |
+| noise_vref2 | ff_hot vdd=1.95 | 198.923 | nV/rtHz |
+| noise_vref2 | ss_cold_low_rc vdd=1.5 | 182.333 | nV/rtHz |
+| noise_vref2 | ss_cold_low_rc vdd=1.8 | 181.666 | nV/rtHz |
+| noise_vref2 | ss_cold_low_rc vdd=1.95 | 181.369 | nV/rtHz |
+| idd_sleep | tt temp=27 vdd=1.8 | 106.105 | nA |
+| idd_sleep | ss_cold temp=27 vdd=1.8 | 94.187 | nA |
+| idd_sleep | ff_hot temp=27 vdd=1.8 | 124.561 | nA |
+| idd_sleep | ss_cold_low_rc temp=27 vdd=1.8 | 128.563 | nA |
+| idd_active | tt temp=27 vdd=1.8 | 1053.62 | nA |
+| idd_active | ss_cold temp=27 vdd=1.8 | 937.355 | nA |
+| idd_active | ff_hot temp=27 vdd=1.8 | 1214.13 | nA |
+| idd_active | ss_cold_low_rc temp=27 vdd=1.8 | 1279.18 | nA |
+| model | tt active=0 vdd=1.5 | 0.0618473 | mV |
+| model | tt active=0 vdd=1.8 | 0.0657888 | mV |
+| model | tt active=0 vdd=1.95 | 0.0798086 | mV |
+| model | tt active=1 vdd=1.5 | 0.154854 | mV |
+| model | tt active=1 vdd=1.8 | 0.143941 | mV |
+| model | tt active=1 vdd=1.95 | 0.153989 | mV |
+| model | ss_cold active=0 vdd=1.5 | 0.0713172 | mV |
+| model | ss_cold active=0 vdd=1.8 | 0.0761164 | mV |
+| model | ss_cold active=0 vdd=1.95 | 0.0908369 | mV |
+| model | ss_cold active=1 vdd=1.5 | 0.166813 | mV |
+| model | ss_cold active=1 vdd=1.8 | 0.154755 | mV |
+| model | ss_cold active=1 vdd=1.95 | 0.165844 | mV |
+| model | ff_hot active=0 vdd=1.5 | 0.0475666 | mV |
+| model | ff_hot active=0 vdd=1.8 | 0.0501122 | mV |
+| model | ff_hot active=0 vdd=1.95 | 0.0622618 | mV |
+| model | ff_hot active=1 vdd=1.5 | 0.142768 | mV |
+| model | ff_hot active=1 vdd=1.8 | 0.128635 | mV |
+| model | ff_hot active=1 vdd=1.95 | 0.136542 | mV |
+| model | ss_cold_low_rc active=0 vdd=1.5 | 0.0633082 | mV |
+| model | ss_cold_low_rc active=0 vdd=1.8 | 0.0664877 | mV |
+| model | ss_cold_low_rc active=0 vdd=1.95 | 0.080045 | mV |
+| model | ss_cold_low_rc active=1 vdd=1.5 | 0.188016 | mV |
+| model | ss_cold_low_rc active=1 vdd=1.8 | 0.166488 | mV |
+| model | ss_cold_low_rc active=1 vdd=1.95 | 0.174245 | mV |
+| mode_settle | tt vdd=1.5 | 34.0066 | us |
+| mode_settle | tt vdd=1.8 | 15.1382 | us |
+| mode_settle | tt vdd=1.95 | 14.6001 | us |
+| mode_settle | ss_cold vdd=1.5 | 15.6147 | us |
+| mode_settle | ss_cold vdd=1.8 | 16.4686 | us |
+| mode_settle | ss_cold vdd=1.95 | 15.8967 | us |
+| mode_settle | ff_hot vdd=1.5 | 33.8674 | us |
+| mode_settle | ff_hot vdd=1.8 | 31.432 | us |
+| mode_settle | ff_hot vdd=1.95 | 31.3391 | us |
+| mode_settle | ss_cold_low_rc vdd=1.5 | 29.1237 | us |
+| mode_settle | ss_cold_low_rc vdd=1.8 | 24.8906 | us |
+| mode_settle | ss_cold_low_rc vdd=1.95 | 12.4712 | us |
+| mode_excursion_vref1 | tt vdd=1.5 | 5.09155 | mV |
+| mode_excursion_vref1 | tt vdd=1.8 | 5.75619 | mV |
+| mode_excursion_vref1 | tt vdd=1.95 | 6.69854 | mV |
+| mode_excursion_vref1 | ss_cold vdd=1.5 | 4.39388 | mV |
+| mode_excursion_vref1 | ss_cold vdd=1.8 | 5.11547 | mV |
+| mode_excursion_vref1 | ss_cold vdd=1.95 | 5.8739 | mV |
+| mode_excursion_vref1 | ff_hot vdd=1.5 | 6.6604 | mV |
+| mode_excursion_vref1 | ff_hot vdd=1.8 | 6.97548 | mV |
+| mode_excursion_vref1 | ff_hot vdd=1.95 | 7.68996 | mV |
+| mode_excursion_vref1 | ss_cold_low_rc vdd=1.5 | 5.73073 | mV |
+| mode_excursion_vref1 | ss_cold_low_rc vdd=1.8 | 6.26801 | mV |
+| mode_excursion_vref1 | ss_cold_low_rc vdd=1.95 | 7.16169 | mV |
+| mode_excursion_vref2 | tt vdd=1.5 | 1.48522 | mV |
+| mode_excursion_vref2 | tt vdd=1.8 | 1.46802 | mV |
+| mode_excursion_vref2 | tt vdd=1.95 | 1.48835 | mV |
+| mode_excursion_vref2 | ss_cold vdd=1.5 | 1.2952 | mV |
+| mode_excursion_vref2 | ss_cold vdd=1.8 | 1.31596 | mV |
+| mode_excursion_vref2 | ss_cold vdd=1.95 | 1.33816 | mV |
+| mode_excursion_vref2 | ff_hot vdd=1.5 | 1.75494 | mV |
+| mode_excursion_vref2 | ff_hot vdd=1.8 | 1.63985 | mV |
+| mode_excursion_vref2 | ff_hot vdd=1.95 | 1.57593 | mV |
+| mode_excursion_vref2 | ss_cold_low_rc vdd=1.5 | 1.65526 | mV |
+| mode_excursion_vref2 | ss_cold_low_rc vdd=1.8 | 1.58963 | mV |
+| mode_excursion_vref2 | ss_cold_low_rc vdd=1.95 | 1.6203 | mV |
+| mode_excursion_vref1_stretch | tt vdd=1.5 | 5.09155 | mV |
+| mode_excursion_vref1_stretch | tt vdd=1.8 | 5.75619 | mV |
+| mode_excursion_vref1_stretch | tt vdd=1.95 | 6.69854 | mV |
+| mode_excursion_vref1_stretch | ss_cold vdd=1.5 | 4.39388 | mV |
+| mode_excursion_vref1_stretch | ss_cold vdd=1.8 | 5.11547 | mV |
+| mode_excursion_vref1_stretch | ss_cold vdd=1.95 | 5.8739 | mV |
+| mode_excursion_vref1_stretch | ff_hot vdd=1.5 | 6.6604 | mV |
+| mode_excursion_vref1_stretch | ff_hot vdd=1.8 | 6.97548 | mV |
+| mode_excursion_vref1_stretch | ff_hot vdd=1.95 | 7.68996 | mV |
+| mode_excursion_vref1_stretch | ss_cold_low_rc vdd=1.5 | 5.73073 | mV |
+| mode_excursion_vref1_stretch | ss_cold_low_rc vdd=1.8 | 6.26801 | mV |
+| mode_excursion_vref1_stretch | ss_cold_low_rc vdd=1.95 | 7.16169 | mV |
+| mode_excursion_vref2_stretch | tt vdd=1.5 | 1.48522 | mV |
+| mode_excursion_vref2_stretch | tt vdd=1.8 | 1.46802 | mV |
+| mode_excursion_vref2_stretch | tt vdd=1.95 | 1.48835 | mV |
+| mode_excursion_vref2_stretch | ss_cold vdd=1.5 | 1.2952 | mV |
+| mode_excursion_vref2_stretch | ss_cold vdd=1.8 | 1.31596 | mV |
+| mode_excursion_vref2_stretch | ss_cold vdd=1.95 | 1.33816 | mV |
+| mode_excursion_vref2_stretch | ff_hot vdd=1.5 | 1.75494 | mV |
+| mode_excursion_vref2_stretch | ff_hot vdd=1.8 | 1.63985 | mV |
+| mode_excursion_vref2_stretch | ff_hot vdd=1.95 | 1.57593 | mV |
+| mode_excursion_vref2_stretch | ss_cold_low_rc vdd=1.5 | 1.65526 | mV |
+| mode_excursion_vref2_stretch | ss_cold_low_rc vdd=1.8 | 1.58963 | mV |
+| mode_excursion_vref2_stretch | ss_cold_low_rc vdd=1.95 | 1.6203 | mV |
+| range_step_nominal | tt vdd=1.5 | 0.108392 | mV |
+| range_step_nominal | tt vdd=1.8 | 0.0755974 | mV |
+| range_step_nominal | tt vdd=1.95 | 0.11393 | mV |
+| range_step_nominal | ss_cold vdd=1.5 | 0.14386 | mV |
+| range_step_nominal | ss_cold vdd=1.8 | 0.0693543 | mV |
+| range_step_nominal | ss_cold vdd=1.95 | 0.0756633 | mV |
+| range_step_nominal | ff_hot vdd=1.5 | 0.119929 | mV |
+| range_step_nominal | ff_hot vdd=1.8 | 0.104958 | mV |
+| range_step_nominal | ff_hot vdd=1.95 | 0.132644 | mV |
+| range_step_nominal | ss_cold_low_rc vdd=1.5 | 0.150679 | mV |
+| range_step_nominal | ss_cold_low_rc vdd=1.8 | 0.117182 | mV |
+| range_step_nominal | ss_cold_low_rc vdd=1.95 | 0.0800246 | mV |
+| kickback | tt vdd=1.5 | -70.8807 | dB |
+| kickback | tt vdd=1.8 | -71.0819 | dB |
+| kickback | tt vdd=1.95 | -71.18 | dB |
+| kickback | ss_cold vdd=1.5 | -72.2164 | dB |
+| kickback | ss_cold vdd=1.8 | -72.4069 | dB |
+| kickback | ss_cold vdd=1.95 | -72.5001 | dB |
+| kickback | ff_hot vdd=1.5 | -68.9774 | dB |
+| kickback | ff_hot vdd=1.8 | -69.2012 | dB |
+| kickback | ff_hot vdd=1.95 | -69.3053 | dB |
+| kickback | ss_cold_low_rc vdd=1.5 | -70.306 | dB |
+| kickback | ss_cold_low_rc vdd=1.8 | -70.5134 | dB |
+| kickback | ss_cold_low_rc vdd=1.95 | -70.6136 | dB |
+| model_r1tc | tt active=0 vdd=1.5 | 0.0584049 | mV |
+| model_r1tc | tt active=0 vdd=1.8 | 0.0617422 | mV |
+| model_r1tc | tt active=0 vdd=1.95 | 0.0747953 | mV |
+| model_r1tc | tt active=1 vdd=1.5 | 0.152261 | mV |
+| model_r1tc | tt active=1 vdd=1.8 | 0.139692 | mV |
+| model_r1tc | tt active=1 vdd=1.95 | 0.149601 | mV |
+| model_r1tc | ss_cold active=0 vdd=1.5 | 0.0640306 | mV |
+| model_r1tc | ss_cold active=0 vdd=1.8 | 0.0680056 | mV |
+| model_r1tc | ss_cold active=0 vdd=1.95 | 0.087415 | mV |
+| model_r1tc | ss_cold active=1 vdd=1.5 | 0.163036 | mV |
+| model_r1tc | ss_cold active=1 vdd=1.8 | 0.149557 | mV |
+| model_r1tc | ss_cold active=1 vdd=1.95 | 0.16018 | mV |
+| model_r1tc | ff_hot active=0 vdd=1.5 | 0.0473075 | mV |
+| model_r1tc | ff_hot active=0 vdd=1.8 | 0.0482683 | mV |
+| model_r1tc | ff_hot active=0 vdd=1.95 | 0.0598328 | mV |
+| model_r1tc | ff_hot active=1 vdd=1.5 | 0.138701 | mV |
+| model_r1tc | ff_hot active=1 vdd=1.8 | 0.12552 | mV |
+| model_r1tc | ff_hot active=1 vdd=1.95 | 0.133106 | mV |
+| model_r1tc | ss_cold_low_rc active=0 vdd=1.5 | 0.0592311 | mV |
+| model_r1tc | ss_cold_low_rc active=0 vdd=1.8 | 0.0617664 | mV |
+| model_r1tc | ss_cold_low_rc active=0 vdd=1.95 | 0.0749879 | mV |
+| model_r1tc | ss_cold_low_rc active=1 vdd=1.5 | 0.188483 | mV |
+| model_r1tc | ss_cold_low_rc active=1 vdd=1.8 | 0.165322 | mV |
+| model_r1tc | ss_cold_low_rc active=1 vdd=1.95 | 0.172521 | mV |
+| model_shape | tt active=0 vdd=1.5 | 4.42795 | ppm/C |
+| model_shape | tt active=0 vdd=1.8 | 3.87324 | ppm/C |
+| model_shape | tt active=0 vdd=1.95 | 3.57918 | ppm/C |
+| model_shape | tt active=1 vdd=1.5 | 4.52642 | ppm/C |
+| model_shape | tt active=1 vdd=1.8 | 4.15185 | ppm/C |
+| model_shape | tt active=1 vdd=1.95 | 4.158 | ppm/C |
+| model_shape | ss_cold active=0 vdd=1.5 | 4.84384 | ppm/C |
+| model_shape | ss_cold active=0 vdd=1.8 | 4.22365 | ppm/C |
+| model_shape | ss_cold active=0 vdd=1.95 | 3.67913 | ppm/C |
+| model_shape | ss_cold active=1 vdd=1.5 | 4.93377 | ppm/C |
+| model_shape | ss_cold active=1 vdd=1.8 | 4.63453 | ppm/C |
+| model_shape | ss_cold active=1 vdd=1.95 | 4.90301 | ppm/C |
+| model_shape | ff_hot active=0 vdd=1.5 | 4.34815 | ppm/C |
+| model_shape | ff_hot active=0 vdd=1.8 | 3.50168 | ppm/C |
+| model_shape | ff_hot active=0 vdd=1.95 | 3.0131 | ppm/C |
+| model_shape | ff_hot active=1 vdd=1.5 | 3.23954 | ppm/C |
+| model_shape | ff_hot active=1 vdd=1.8 | 3.40356 | ppm/C |
+| model_shape | ff_hot active=1 vdd=1.95 | 3.70155 | ppm/C |
+| model_shape | ss_cold_low_rc active=0 vdd=1.5 | 4.27311 | ppm/C |
+| model_shape | ss_cold_low_rc active=0 vdd=1.8 | 4.14368 | ppm/C |
+| model_shape | ss_cold_low_rc active=0 vdd=1.95 | 3.90913 | ppm/C |
+| model_shape | ss_cold_low_rc active=1 vdd=1.5 | 4.96854 | ppm/C |
+| model_shape | ss_cold_low_rc active=1 vdd=1.8 | 3.62959 | ppm/C |
+| model_shape | ss_cold_low_rc active=1 vdd=1.95 | 4.51319 | ppm/C |
 
 The function bench's own figures, by corner:
 
 ff_hot_vdd_1.5:
 
-    settle_up_vref1_us = 4.65002
-    settle_up_vref2_us = 4.65002
-    settle_down_vref1_us = 64.7514
-    settle_down_vref2_us = 90.7514
-    settle_mode_us = 90.7514
-    range_step_mv = 0.00405374
-    excursion_up_vref1_mv = 44.6475
-    excursion_up_vref2_mv = 3.0908
-    excursion_down_vref1_mv = 64.9261
-    excursion_down_vref2_mv = 5.12143
+    settle_up_vref1_us = 4.90624
+    settle_up_vref2_us = 8.90624
+    settle_down_vref1_us = 33.8674
+    settle_down_vref2_us = 15.8674
+    settle_mode_us = 33.8674
+    range_step_mv = 0.119929
+    excursion_up_vref1_mv = 5.55378
+    excursion_up_vref2_mv = 1.63906
+    excursion_down_vref1_mv = 6.6604
+    excursion_down_vref2_mv = 1.75494
+    excursion_vref1_mv = 6.6604
+    excursion_vref2_mv = 1.75494
 
 ff_hot_vdd_1.8:
 
-    settle_up_vref1_us = 4.02114
-    settle_up_vref2_us = 6.02114
-    settle_down_vref1_us = 69.2555
-    settle_down_vref2_us = 95.2555
-    settle_mode_us = 95.2555
-    range_step_mv = 0.0296756
-    excursion_up_vref1_mv = 40.2047
-    excursion_up_vref2_mv = 4.38627
-    excursion_down_vref1_mv = 65.8179
-    excursion_down_vref2_mv = 5.9495
+    settle_up_vref1_us = 4.9758
+    settle_up_vref2_us = 6.9758
+    settle_down_vref1_us = 31.432
+    settle_down_vref2_us = 13.432
+    settle_mode_us = 31.432
+    range_step_mv = 0.104958
+    excursion_up_vref1_mv = 6.474
+    excursion_up_vref2_mv = 1.63985
+    excursion_down_vref1_mv = 6.97548
+    excursion_down_vref2_mv = 1.63051
+    excursion_vref1_mv = 6.97548
+    excursion_vref2_mv = 1.63985
 
 ff_hot_vdd_1.95:
 
-    settle_up_vref1_us = 3.36064
-    settle_up_vref2_us = 5.36064
-    settle_down_vref1_us = 69.7572
-    settle_down_vref2_us = 97.7572
-    settle_mode_us = 97.7572
-    range_step_mv = 0.0052604
-    excursion_up_vref1_mv = 37.7861
-    excursion_up_vref2_mv = 4.92603
-    excursion_down_vref1_mv = 66.2223
-    excursion_down_vref2_mv = 6.31088
+    settle_up_vref1_us = 5.55812
+    settle_up_vref2_us = 7.55812
+    settle_down_vref1_us = 31.3391
+    settle_down_vref2_us = 13.3391
+    settle_mode_us = 31.3391
+    range_step_mv = 0.132644
+    excursion_up_vref1_mv = 7.33724
+    excursion_up_vref2_mv = 1.46777
+    excursion_down_vref1_mv = 7.68996
+    excursion_down_vref2_mv = 1.57593
+    excursion_vref1_mv = 7.68996
+    excursion_vref2_mv = 1.57593
 
 ss_cold_low_rc_vdd_1.5:
 
-    settle_up_vref1_us = 3.99102
-    settle_up_vref2_us = 5.99102
-    settle_down_vref1_us = 61.0518
-    settle_down_vref2_us = 87.0518
-    settle_mode_us = 87.0518
-    range_step_mv = 0.0225801
-    excursion_up_vref1_mv = 42.7256
-    excursion_up_vref2_mv = 2.14431
-    excursion_down_vref1_mv = 53.1753
-    excursion_down_vref2_mv = 5.30581
+    settle_up_vref1_us = 6.18989
+    settle_up_vref2_us = 8.18989
+    settle_down_vref1_us = 29.1237
+    settle_down_vref2_us = 0
+    settle_mode_us = 29.1237
+    range_step_mv = 0.150679
+    excursion_up_vref1_mv = 5.73073
+    excursion_up_vref2_mv = 1.65526
+    excursion_down_vref1_mv = 4.60866
+    excursion_down_vref2_mv = 1.16512
+    excursion_vref1_mv = 5.73073
+    excursion_vref2_mv = 1.65526
 
 ss_cold_low_rc_vdd_1.8:
 
-    settle_up_vref1_us = 3.30562
-    settle_up_vref2_us = 5.30562
-    settle_down_vref1_us = 65.1789
-    settle_down_vref2_us = 93.1789
-    settle_mode_us = 93.1789
-    range_step_mv = 0.00804753
-    excursion_up_vref1_mv = 38.3332
-    excursion_up_vref2_mv = 3.32189
-    excursion_down_vref1_mv = 53.7936
-    excursion_down_vref2_mv = 6.10194
+    settle_up_vref1_us = 5.88051
+    settle_up_vref2_us = 7.88051
+    settle_down_vref1_us = 24.8906
+    settle_down_vref2_us = 0
+    settle_mode_us = 24.8906
+    range_step_mv = 0.117182
+    excursion_up_vref1_mv = 5.54936
+    excursion_up_vref2_mv = 1.58963
+    excursion_down_vref1_mv = 6.26801
+    excursion_down_vref2_mv = 1.03383
+    excursion_vref1_mv = 6.26801
+    excursion_vref2_mv = 1.58963
 
 ss_cold_low_rc_vdd_1.95:
 
-    settle_up_vref1_us = 3.47125
-    settle_up_vref2_us = 5.47125
-    settle_down_vref1_us = 68.5691
-    settle_down_vref2_us = 94.5691
-    settle_mode_us = 94.5691
-    range_step_mv = 0.0127583
-    excursion_up_vref1_mv = 36.5101
-    excursion_up_vref2_mv = 4.14542
-    excursion_down_vref1_mv = 54.3319
-    excursion_down_vref2_mv = 6.31327
+    settle_up_vref1_us = 5.96791
+    settle_up_vref2_us = 7.96791
+    settle_down_vref1_us = 12.4712
+    settle_down_vref2_us = 0
+    settle_mode_us = 12.4712
+    range_step_mv = 0.0800246
+    excursion_up_vref1_mv = 5.67816
+    excursion_up_vref2_mv = 1.6203
+    excursion_down_vref1_mv = 7.16169
+    excursion_down_vref2_mv = 0.982708
+    excursion_vref1_mv = 7.16169
+    excursion_vref2_mv = 1.6203
 
 ss_cold_vdd_1.5:
 
-    settle_up_vref1_us = 4.14608
-    settle_up_vref2_us = 6.14608
-    settle_down_vref1_us = 79.0163
-    settle_down_vref2_us = 119.016
-    settle_mode_us = 119.016
-    range_step_mv = 0.0215679
-    excursion_up_vref1_mv = 42.3062
-    excursion_up_vref2_mv = 1.98786
-    excursion_down_vref1_mv = 52.4737
-    excursion_down_vref2_mv = 4.3029
+    settle_up_vref1_us = 6.37463
+    settle_up_vref2_us = 10.3746
+    settle_down_vref1_us = 15.6147
+    settle_down_vref2_us = 0
+    settle_mode_us = 15.6147
+    range_step_mv = 0.14386
+    excursion_up_vref1_mv = 4.39388
+    excursion_up_vref2_mv = 1.2952
+    excursion_down_vref1_mv = 3.80198
+    excursion_down_vref2_mv = 0.805282
+    excursion_vref1_mv = 4.39388
+    excursion_vref2_mv = 1.2952
 
 ss_cold_vdd_1.8:
 
-    settle_up_vref1_us = 4.62785
-    settle_up_vref2_us = 6.62785
-    settle_down_vref1_us = 84.6958
-    settle_down_vref2_us = 128.696
-    settle_mode_us = 128.696
-    range_step_mv = 0.00464683
-    excursion_up_vref1_mv = 36.8204
-    excursion_up_vref2_mv = 2.92341
-    excursion_down_vref1_mv = 53.1848
-    excursion_down_vref2_mv = 4.88928
+    settle_up_vref1_us = 7.31862
+    settle_up_vref2_us = 9.31862
+    settle_down_vref1_us = 16.4686
+    settle_down_vref2_us = 0
+    settle_mode_us = 16.4686
+    range_step_mv = 0.0693543
+    excursion_up_vref1_mv = 4.59933
+    excursion_up_vref2_mv = 1.31596
+    excursion_down_vref1_mv = 5.11547
+    excursion_down_vref2_mv = 0.657775
+    excursion_vref1_mv = 5.11547
+    excursion_vref2_mv = 1.31596
 
 ss_cold_vdd_1.95:
 
-    settle_up_vref1_us = 3.77526
-    settle_up_vref2_us = 5.77526
-    settle_down_vref1_us = 88.278
-    settle_down_vref2_us = 132.278
-    settle_mode_us = 132.278
-    range_step_mv = 0.0150359
-    excursion_up_vref1_mv = 35.3073
-    excursion_up_vref2_mv = 3.41205
-    excursion_down_vref1_mv = 53.8397
-    excursion_down_vref2_mv = 5.09431
+    settle_up_vref1_us = 7.53988
+    settle_up_vref2_us = 7.53988
+    settle_down_vref1_us = 15.8967
+    settle_down_vref2_us = 0
+    settle_mode_us = 15.8967
+    range_step_mv = 0.0756633
+    excursion_up_vref1_mv = 5.00936
+    excursion_up_vref2_mv = 1.33816
+    excursion_down_vref1_mv = 5.8739
+    excursion_down_vref2_mv = 0.587246
+    excursion_vref1_mv = 5.8739
+    excursion_vref2_mv = 1.33816
 
 tt:
 
-    settle_up_vref1_us = 3.35752
-    settle_up_vref2_us = 5.35752
-    settle_down_vref1_us = 76.7615
-    settle_down_vref2_us = 110.761
-    settle_mode_us = 110.761
-    range_step_mv = 0.00576596
-    excursion_up_vref1_mv = 38.0144
-    excursion_up_vref2_mv = 3.4135
-    excursion_down_vref1_mv = 58.0891
-    excursion_down_vref2_mv = 5.3515
+    settle_up_vref1_us = 5.51173
+    settle_up_vref2_us = 7.51173
+    settle_down_vref1_us = 15.1382
+    settle_down_vref2_us = 0
+    settle_mode_us = 15.1382
+    range_step_mv = 0.0755974
+    excursion_up_vref1_mv = 5.35805
+    excursion_up_vref2_mv = 1.46802
+    excursion_down_vref1_mv = 5.75619
+    excursion_down_vref2_mv = 1.03391
+    excursion_vref1_mv = 5.75619
+    excursion_vref2_mv = 1.46802
 
 tt_vdd_1.5:
 
-    settle_up_vref1_us = 5.20658
-    settle_up_vref2_us = 5.20658
-    settle_down_vref1_us = 72.3621
-    settle_down_vref2_us = 104.362
-    settle_mode_us = 104.362
-    range_step_mv = 0.0102229
-    excursion_up_vref1_mv = 43.756
-    excursion_up_vref2_mv = 2.44948
-    excursion_down_vref1_mv = 57.1614
-    excursion_down_vref2_mv = 4.67109
+    settle_up_vref1_us = 5.42178
+    settle_up_vref2_us = 9.42178
+    settle_down_vref1_us = 34.0066
+    settle_down_vref2_us = 0
+    settle_mode_us = 34.0066
+    range_step_mv = 0.108392
+    excursion_up_vref1_mv = 5.09155
+    excursion_up_vref2_mv = 1.48522
+    excursion_down_vref1_mv = 4.76713
+    excursion_down_vref2_mv = 1.18572
+    excursion_vref1_mv = 5.09155
+    excursion_vref2_mv = 1.48522
 
 tt_vdd_1.8:
 
-    settle_up_vref1_us = 3.35752
-    settle_up_vref2_us = 5.35752
-    settle_down_vref1_us = 76.7615
-    settle_down_vref2_us = 110.761
-    settle_mode_us = 110.761
-    range_step_mv = 0.00576596
-    excursion_up_vref1_mv = 38.0144
-    excursion_up_vref2_mv = 3.4135
-    excursion_down_vref1_mv = 58.0891
-    excursion_down_vref2_mv = 5.3515
+    settle_up_vref1_us = 5.51173
+    settle_up_vref2_us = 7.51173
+    settle_down_vref1_us = 15.1382
+    settle_down_vref2_us = 0
+    settle_mode_us = 15.1382
+    range_step_mv = 0.0755974
+    excursion_up_vref1_mv = 5.35805
+    excursion_up_vref2_mv = 1.46802
+    excursion_down_vref1_mv = 5.75619
+    excursion_down_vref2_mv = 1.03391
+    excursion_vref1_mv = 5.75619
+    excursion_vref2_mv = 1.46802
 
 tt_vdd_1.95:
 
-    settle_up_vref1_us = 4.43926
-    settle_up_vref2_us = 6.43926
-    settle_down_vref1_us = 80.1902
-    settle_down_vref2_us = 114.19
-    settle_mode_us = 114.19
-    range_step_mv = 0.00607636
-    excursion_up_vref1_mv = 33.2892
-    excursion_up_vref2_mv = 4.32727
-    excursion_down_vref1_mv = 58.6136
-    excursion_down_vref2_mv = 5.63824
+    settle_up_vref1_us = 6.7222
+    settle_up_vref2_us = 8.7222
+    settle_down_vref1_us = 14.6001
+    settle_down_vref2_us = 0
+    settle_mode_us = 14.6001
+    range_step_mv = 0.11393
+    excursion_up_vref1_mv = 6.29886
+    excursion_up_vref2_mv = 1.48835
+    excursion_down_vref1_mv = 6.69854
+    excursion_down_vref2_mv = 0.977689
+    excursion_vref1_mv = 6.69854
+    excursion_vref2_mv = 1.48835
 
 The model bench's own figures, by corner and range:
 
 ff_hot_active_0_vdd_1.5:
 
-    err_mv = 0.0917725
-    err_r1tc_mv = 0.0921461
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.40411
+    err_mv = 0.0475666
+    err_r1tc_mv = 0.0473075
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0778216
     fit_sink = 0.00919578
-    fit_beta12 = 0.001439
-    model_drift_plain_ppm = 39.3757
-    shape_vref1_ppm = 3.51222
-    shape_vref2_ppm = 3.51222
-    model_drift_r1tc_ppm = 70.2664
-    shape_vref1_r1tc_ppm = 2.2079
-    shape_vref2_r1tc_ppm = 2.20791
-    shape_ppm = 3.51222
-    constant_beta_shift_mv = 0.691338
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 297.14
-    beta_f = 0.200273
-    n_f = 1.35979
+    fit_beta12 = 0.000767098
+    model_drift_plain_ppm = 43.0401
+    shape_vref1_ppm = 1.90496
+    shape_vref2_ppm = 1.90497
+    model_drift_r1tc_ppm = 69.61
+    shape_vref1_r1tc_ppm = 4.34814
+    shape_vref2_r1tc_ppm = 4.34815
+    shape_ppm = 4.34815
+    constant_beta_shift_mv = 0.631907
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 289.354
+    beta_f = 0.200901
+    n_f = 1.2164
+    jspec_f_na = 193.989
     sink_ratio = 0.944084
-    beta12 = 0.213661
+    beta12 = 0.184263
     r1_mohm = 3.90385
     r1_tc1_ppm = -2320
-    model_vn_nv = 204.175
-    model_vn_r1_nv = 5.71778
-    model_vn_without_r1_nv = 204.095
+    model_vn_nv = 205.024
+    model_vn_r1_nv = 5.72389
+    model_vn_without_r1_nv = 204.944
 
 ff_hot_active_0_vdd_1.8:
 
-    err_mv = 0.0930314
-    err_r1tc_mv = 0.094015
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.34015
+    err_mv = 0.0501122
+    err_r1tc_mv = 0.0482683
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0744703
     fit_sink = 0.00919578
-    fit_beta12 = 0.00171281
-    model_drift_plain_ppm = 30.6096
-    shape_vref1_ppm = 3.5265
-    shape_vref2_ppm = 3.5265
-    model_drift_r1tc_ppm = 78.4916
-    shape_vref1_r1tc_ppm = 2.22198
-    shape_vref2_r1tc_ppm = 2.22198
-    shape_ppm = 3.5265
-    constant_beta_shift_mv = 0.692691
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 294.912
-    beta_f = 0.200073
-    n_f = 1.35669
+    fit_beta12 = 0.00109366
+    model_drift_plain_ppm = 33.4324
+    shape_vref1_ppm = 0.942758
+    shape_vref2_ppm = 0.942753
+    model_drift_r1tc_ppm = 78.5876
+    shape_vref1_r1tc_ppm = 3.50167
+    shape_vref2_r1tc_ppm = 3.50168
+    shape_ppm = 3.50168
+    constant_beta_shift_mv = 0.630008
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 287.167
+    beta_f = 0.200658
+    n_f = 1.21404
+    jspec_f_na = 194.841
     sink_ratio = 0.944084
-    beta12 = 0.193199
+    beta12 = 0.164739
     r1_mohm = 3.90378
     r1_tc1_ppm = -2320
-    model_vn_nv = 202.49
-    model_vn_r1_nv = 5.71989
-    model_vn_without_r1_nv = 202.409
+    model_vn_nv = 203.447
+    model_vn_r1_nv = 5.72277
+    model_vn_without_r1_nv = 203.367
 
 ff_hot_active_0_vdd_1.95:
 
-    err_mv = 0.0819154
-    err_r1tc_mv = 0.0777534
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.39862
+    err_mv = 0.0622618
+    err_r1tc_mv = 0.0598328
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0694074
     fit_sink = 0.00919578
-    fit_beta12 = 0.00190936
-    model_drift_plain_ppm = 25.1685
-    shape_vref1_ppm = 4.09472
-    shape_vref2_ppm = 4.09471
-    model_drift_r1tc_ppm = 83.6687
-    shape_vref1_r1tc_ppm = 1.6884
-    shape_vref2_r1tc_ppm = 1.68841
-    shape_ppm = 4.09472
-    constant_beta_shift_mv = 0.704992
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 293.819
-    beta_f = 0.200028
-    n_f = 1.35536
+    fit_beta12 = 0.00125034
+    model_drift_plain_ppm = 28.0776
+    shape_vref1_ppm = 0.406344
+    shape_vref2_ppm = 0.406333
+    model_drift_r1tc_ppm = 83.6646
+    shape_vref1_r1tc_ppm = 3.0131
+    shape_vref2_r1tc_ppm = 3.0131
+    shape_ppm = 3.0131
+    constant_beta_shift_mv = 0.631982
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 286.103
+    beta_f = 0.20065
+    n_f = 1.21304
+    jspec_f_na = 195.865
     sink_ratio = 0.944084
-    beta12 = 0.183799
+    beta12 = 0.155768
     r1_mohm = 3.90375
     r1_tc1_ppm = -2320
-    model_vn_nv = 201.596
-    model_vn_r1_nv = 5.7262
-    model_vn_without_r1_nv = 201.515
+    model_vn_nv = 202.609
+    model_vn_r1_nv = 5.7254
+    model_vn_without_r1_nv = 202.528
 
 ff_hot_active_1_vdd_1.5:
 
-    err_mv = 0.0863199
-    err_r1tc_mv = 0.0867778
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.40411
+    err_mv = 0.142768
+    err_r1tc_mv = 0.138701
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0778216
     fit_sink = 0.00919578
-    fit_beta12 = 0.00143895
-    model_drift_plain_ppm = 39.3789
-    shape_vref1_ppm = 3.35203
-    shape_vref2_ppm = 3.35203
-    model_drift_r1tc_ppm = 70.2633
-    shape_vref1_r1tc_ppm = 2.17458
-    shape_vref2_r1tc_ppm = 2.17458
-    shape_ppm = 3.35203
-    constant_beta_shift_mv = 0.691343
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 297.14
-    beta_f = 0.200273
-    n_f = 1.35979
+    fit_beta12 = 0.000767049
+    model_drift_plain_ppm = 43.0431
+    shape_vref1_ppm = 3.23954
+    shape_vref2_ppm = 3.23951
+    model_drift_r1tc_ppm = 69.6072
+    shape_vref1_r1tc_ppm = 2.26684
+    shape_vref2_r1tc_ppm = 2.26682
+    shape_ppm = 3.23954
+    constant_beta_shift_mv = 0.631912
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 289.354
+    beta_f = 0.200901
+    n_f = 1.2164
+    jspec_f_na = 193.989
     sink_ratio = 0.944084
-    beta12 = 0.213662
+    beta12 = 0.184263
     r1_mohm = 3.90391
     r1_tc1_ppm = -2320
-    model_vn_nv = 204.175
-    model_vn_r1_nv = 5.71783
-    model_vn_without_r1_nv = 204.095
+    model_vn_nv = 205.024
+    model_vn_r1_nv = 5.72395
+    model_vn_without_r1_nv = 204.944
 
 ff_hot_active_1_vdd_1.8:
 
-    err_mv = 0.0880644
-    err_r1tc_mv = 0.0892235
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.34015
+    err_mv = 0.128635
+    err_r1tc_mv = 0.12552
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0744703
     fit_sink = 0.00919578
-    fit_beta12 = 0.00171278
-    model_drift_plain_ppm = 30.6127
-    shape_vref1_ppm = 3.40199
-    shape_vref2_ppm = 3.40199
-    model_drift_r1tc_ppm = 78.4886
-    shape_vref1_r1tc_ppm = 2.21502
-    shape_vref2_r1tc_ppm = 2.21502
-    shape_ppm = 3.40199
-    constant_beta_shift_mv = 0.692696
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 294.912
-    beta_f = 0.200073
-    n_f = 1.35669
+    fit_beta12 = 0.00109372
+    model_drift_plain_ppm = 33.4353
+    shape_vref1_ppm = 3.40356
+    shape_vref2_ppm = 3.40356
+    model_drift_r1tc_ppm = 78.5849
+    shape_vref1_r1tc_ppm = 1.91615
+    shape_vref2_r1tc_ppm = 1.91615
+    shape_ppm = 3.40356
+    constant_beta_shift_mv = 0.630013
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 287.167
+    beta_f = 0.200658
+    n_f = 1.21404
+    jspec_f_na = 194.841
     sink_ratio = 0.944084
-    beta12 = 0.1932
+    beta12 = 0.164739
     r1_mohm = 3.90385
     r1_tc1_ppm = -2320
-    model_vn_nv = 202.49
-    model_vn_r1_nv = 5.71994
-    model_vn_without_r1_nv = 202.409
+    model_vn_nv = 203.447
+    model_vn_r1_nv = 5.72283
+    model_vn_without_r1_nv = 203.366
 
 ff_hot_active_1_vdd_1.95:
 
-    err_mv = 0.0769114
-    err_r1tc_mv = 0.0728095
-    fit_diode_mv = 1.0068
-    fit_follower_mv = 1.39862
+    err_mv = 0.136542
+    err_r1tc_mv = 0.133106
+    fit_diode_mv = 0.100898
+    fit_follower_mv = 0.0694074
     fit_sink = 0.00919578
-    fit_beta12 = 0.00190922
-    model_drift_plain_ppm = 25.1716
-    shape_vref1_ppm = 3.38892
-    shape_vref2_ppm = 3.38892
-    model_drift_r1tc_ppm = 83.6656
-    shape_vref1_r1tc_ppm = 1.67561
-    shape_vref2_r1tc_ppm = 1.67561
-    shape_ppm = 3.38892
-    constant_beta_shift_mv = 0.704997
-    vth_d_mv = 400.771
-    vth_d_tc_uv_per_c = -1144.2
-    n_d = 1.62055
-    vth_f_mv = 293.819
-    beta_f = 0.200028
-    n_f = 1.35536
+    fit_beta12 = 0.00125046
+    model_drift_plain_ppm = 28.0805
+    shape_vref1_ppm = 3.70155
+    shape_vref2_ppm = 3.70155
+    model_drift_r1tc_ppm = 83.6618
+    shape_vref1_r1tc_ppm = 2.04647
+    shape_vref2_r1tc_ppm = 2.04646
+    shape_ppm = 3.70155
+    constant_beta_shift_mv = 0.631987
+    vth_d_mv = 398.234
+    vth_d_tc_uv_per_c = -1137.88
+    n_d = 1.51168
+    jspec_d_na = 1679.31
+    vth_f_mv = 286.103
+    beta_f = 0.20065
+    n_f = 1.21304
+    jspec_f_na = 195.865
     sink_ratio = 0.944084
-    beta12 = 0.1838
+    beta12 = 0.155768
     r1_mohm = 3.90382
     r1_tc1_ppm = -2320
-    model_vn_nv = 201.597
-    model_vn_r1_nv = 5.72625
-    model_vn_without_r1_nv = 201.516
+    model_vn_nv = 202.61
+    model_vn_r1_nv = 5.72546
+    model_vn_without_r1_nv = 202.529
 
 ss_cold_active_0_vdd_1.5:
 
-    err_mv = 0.0499418
-    err_r1tc_mv = 0.0965584
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4421
+    err_mv = 0.0713172
+    err_r1tc_mv = 0.0640306
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0845973
     fit_sink = 0.00938623
-    fit_beta12 = 0.00172828
-    model_drift_plain_ppm = 83.7148
-    shape_vref1_ppm = 0.0558393
-    shape_vref2_ppm = 0.0558362
-    model_drift_r1tc_ppm = 49.0721
-    shape_vref1_r1tc_ppm = 8.87435
-    shape_vref2_r1tc_ppm = 8.87435
-    shape_ppm = 8.87435
-    constant_beta_shift_mv = 0.7607
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 339.646
-    beta_f = 0.200192
-    n_f = 1.36155
+    fit_beta12 = 0.00118706
+    model_drift_plain_ppm = 82.8738
+    shape_vref1_ppm = 1.59034
+    shape_vref2_ppm = 1.59034
+    model_drift_r1tc_ppm = 55.1642
+    shape_vref1_r1tc_ppm = 4.84382
+    shape_vref2_r1tc_ppm = 4.84384
+    shape_ppm = 4.84384
+    constant_beta_shift_mv = 0.699885
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 331.685
+    beta_f = 0.200835
+    n_f = 1.21471
+    jspec_f_na = 184.721
     sink_ratio = 0.940141
-    beta12 = 0.158153
+    beta12 = 0.123711
     r1_mohm = 5.28144
     r1_tc1_ppm = -2620
-    model_vn_nv = 200.21
-    model_vn_r1_nv = 4.29606
-    model_vn_without_r1_nv = 200.164
+    model_vn_nv = 196.556
+    model_vn_r1_nv = 4.63131
+    model_vn_without_r1_nv = 196.501
 
 ss_cold_active_0_vdd_1.8:
 
-    err_mv = 0.0584751
-    err_r1tc_mv = 0.0759702
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.44036
+    err_mv = 0.0761164
+    err_r1tc_mv = 0.0680056
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0744562
     fit_sink = 0.00938623
-    fit_beta12 = 0.00158527
-    model_drift_plain_ppm = 72.6468
-    shape_vref1_ppm = 0.93095
-    shape_vref2_ppm = 0.930918
-    model_drift_r1tc_ppm = 59.5432
-    shape_vref1_r1tc_ppm = 7.73527
-    shape_vref2_r1tc_ppm = 7.73526
-    shape_ppm = 7.73527
-    constant_beta_shift_mv = 0.769711
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 337.431
-    beta_f = 0.199994
-    n_f = 1.35842
+    fit_beta12 = 0.00092497
+    model_drift_plain_ppm = 72.1092
+    shape_vref1_ppm = 0.945257
+    shape_vref2_ppm = 0.94526
+    model_drift_r1tc_ppm = 65.0324
+    shape_vref1_r1tc_ppm = 4.22365
+    shape_vref2_r1tc_ppm = 4.22364
+    shape_ppm = 4.22365
+    constant_beta_shift_mv = 0.701059
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 329.509
+    beta_f = 0.200592
+    n_f = 1.21228
+    jspec_f_na = 185.402
     sink_ratio = 0.940141
-    beta12 = 0.139498
+    beta12 = 0.105973
     r1_mohm = 5.28133
     r1_tc1_ppm = -2620
-    model_vn_nv = 198.069
-    model_vn_r1_nv = 4.35835
-    model_vn_without_r1_nv = 198.021
+    model_vn_nv = 194.619
+    model_vn_r1_nv = 4.6808
+    model_vn_without_r1_nv = 194.563
 
 ss_cold_active_0_vdd_1.95:
 
-    err_mv = 0.0523065
-    err_r1tc_mv = 0.0714279
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4223
+    err_mv = 0.0908369
+    err_r1tc_mv = 0.087415
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0794749
     fit_sink = 0.00938623
-    fit_beta12 = 0.00148653
-    model_drift_plain_ppm = 66.7945
-    shape_vref1_ppm = 1.22079
-    shape_vref2_ppm = 1.22075
-    model_drift_r1tc_ppm = 65.0196
-    shape_vref1_r1tc_ppm = 7.42358
-    shape_vref2_r1tc_ppm = 7.42357
-    shape_ppm = 7.42358
-    constant_beta_shift_mv = 0.764785
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 336.348
-    beta_f = 0.199981
-    n_f = 1.35693
+    fit_beta12 = 0.000876631
+    model_drift_plain_ppm = 66.0356
+    shape_vref1_ppm = 0.400106
+    shape_vref2_ppm = 0.400113
+    model_drift_r1tc_ppm = 70.7035
+    shape_vref1_r1tc_ppm = 3.67913
+    shape_vref2_r1tc_ppm = 3.67905
+    shape_ppm = 3.67913
+    constant_beta_shift_mv = 0.704424
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 328.446
+    beta_f = 0.200587
+    n_f = 1.21119
+    jspec_f_na = 186.101
     sink_ratio = 0.940141
-    beta12 = 0.13082
+    beta12 = 0.0977199
     r1_mohm = 5.28128
     r1_tc1_ppm = -2620
-    model_vn_nv = 196.996
-    model_vn_r1_nv = 4.39253
-    model_vn_without_r1_nv = 196.947
+    model_vn_nv = 193.642
+    model_vn_r1_nv = 4.70597
+    model_vn_without_r1_nv = 193.585
 
 ss_cold_active_1_vdd_1.5:
 
-    err_mv = 0.0453253
-    err_r1tc_mv = 0.0896296
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4421
+    err_mv = 0.166813
+    err_r1tc_mv = 0.163036
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0845973
     fit_sink = 0.00938623
-    fit_beta12 = 0.00172825
-    model_drift_plain_ppm = 83.7184
-    shape_vref1_ppm = 0.199931
-    shape_vref2_ppm = 0.199931
-    model_drift_r1tc_ppm = 49.0686
-    shape_vref1_r1tc_ppm = 8.55881
-    shape_vref2_r1tc_ppm = 8.55881
-    shape_ppm = 8.55881
-    constant_beta_shift_mv = 0.760705
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 339.646
-    beta_f = 0.200192
-    n_f = 1.36155
+    fit_beta12 = 0.00118696
+    model_drift_plain_ppm = 82.8771
+    shape_vref1_ppm = 4.93377
+    shape_vref2_ppm = 4.93376
+    model_drift_r1tc_ppm = 55.161
+    shape_vref1_r1tc_ppm = 3.23504
+    shape_vref2_r1tc_ppm = 3.23504
+    shape_ppm = 4.93377
+    constant_beta_shift_mv = 0.69989
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 331.685
+    beta_f = 0.200835
+    n_f = 1.21471
+    jspec_f_na = 184.721
     sink_ratio = 0.940141
-    beta12 = 0.158153
+    beta12 = 0.123712
     r1_mohm = 5.28153
     r1_tc1_ppm = -2620
-    model_vn_nv = 200.213
-    model_vn_r1_nv = 4.2961
-    model_vn_without_r1_nv = 200.167
+    model_vn_nv = 196.556
+    model_vn_r1_nv = 4.63136
+    model_vn_without_r1_nv = 196.501
 
 ss_cold_active_1_vdd_1.8:
 
-    err_mv = 0.0520348
-    err_r1tc_mv = 0.0695488
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.44036
+    err_mv = 0.154755
+    err_r1tc_mv = 0.149557
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0744562
     fit_sink = 0.00938623
-    fit_beta12 = 0.00158527
-    model_drift_plain_ppm = 72.6504
-    shape_vref1_ppm = 1.04724
-    shape_vref2_ppm = 1.04724
-    model_drift_r1tc_ppm = 59.5398
-    shape_vref1_r1tc_ppm = 7.51518
-    shape_vref2_r1tc_ppm = 7.51518
-    shape_ppm = 7.51518
-    constant_beta_shift_mv = 0.769715
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 337.431
-    beta_f = 0.199994
-    n_f = 1.35842
+    fit_beta12 = 0.000924973
+    model_drift_plain_ppm = 72.1125
+    shape_vref1_ppm = 4.63452
+    shape_vref2_ppm = 4.63453
+    model_drift_r1tc_ppm = 65.0294
+    shape_vref1_r1tc_ppm = 2.40239
+    shape_vref2_r1tc_ppm = 2.40239
+    shape_ppm = 4.63453
+    constant_beta_shift_mv = 0.701064
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 329.509
+    beta_f = 0.200592
+    n_f = 1.21228
+    jspec_f_na = 185.402
     sink_ratio = 0.940141
-    beta12 = 0.139499
+    beta12 = 0.105973
     r1_mohm = 5.28142
     r1_tc1_ppm = -2620
-    model_vn_nv = 198.069
-    model_vn_r1_nv = 4.35839
-    model_vn_without_r1_nv = 198.021
+    model_vn_nv = 194.622
+    model_vn_r1_nv = 4.68086
+    model_vn_without_r1_nv = 194.566
 
 ss_cold_active_1_vdd_1.95:
 
-    err_mv = 0.0455371
-    err_r1tc_mv = 0.0648808
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4223
+    err_mv = 0.165844
+    err_r1tc_mv = 0.16018
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0794749
     fit_sink = 0.00938623
-    fit_beta12 = 0.00148655
-    model_drift_plain_ppm = 66.798
-    shape_vref1_ppm = 1.34275
-    shape_vref2_ppm = 1.34275
-    model_drift_r1tc_ppm = 65.0162
-    shape_vref1_r1tc_ppm = 7.22677
-    shape_vref2_r1tc_ppm = 7.22677
-    shape_ppm = 7.22677
-    constant_beta_shift_mv = 0.76479
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 336.348
-    beta_f = 0.199981
-    n_f = 1.35693
+    fit_beta12 = 0.000876675
+    model_drift_plain_ppm = 66.0388
+    shape_vref1_ppm = 4.90301
+    shape_vref2_ppm = 4.90301
+    model_drift_r1tc_ppm = 70.7004
+    shape_vref1_r1tc_ppm = 2.52081
+    shape_vref2_r1tc_ppm = 2.5208
+    shape_ppm = 4.90301
+    constant_beta_shift_mv = 0.704429
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 328.446
+    beta_f = 0.200587
+    n_f = 1.21119
+    jspec_f_na = 186.101
     sink_ratio = 0.940141
-    beta12 = 0.130821
+    beta12 = 0.0977202
     r1_mohm = 5.28137
     r1_tc1_ppm = -2620
-    model_vn_nv = 196.996
-    model_vn_r1_nv = 4.39257
-    model_vn_without_r1_nv = 196.947
+    model_vn_nv = 193.642
+    model_vn_r1_nv = 4.70602
+    model_vn_without_r1_nv = 193.584
 
 ss_cold_low_rc_active_0_vdd_1.5:
 
-    err_mv = 0.103573
-    err_r1tc_mv = 0.110274
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4421
+    err_mv = 0.0633082
+    err_r1tc_mv = 0.0592311
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0845973
     fit_sink = 0.00938623
-    fit_beta12 = 0.00153493
-    model_drift_plain_ppm = 22.6987
-    shape_vref1_ppm = 2.37015
-    shape_vref2_ppm = 2.37015
-    model_drift_r1tc_ppm = 92.3685
-    shape_vref1_r1tc_ppm = 2.93619
-    shape_vref2_r1tc_ppm = 2.93619
-    shape_ppm = 2.93619
-    constant_beta_shift_mv = 0.681289
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 339.646
-    beta_f = 0.200192
-    n_f = 1.36155
+    fit_beta12 = 0.000814471
+    model_drift_plain_ppm = 25.5951
+    shape_vref1_ppm = 2.25679
+    shape_vref2_ppm = 2.2568
+    model_drift_r1tc_ppm = 92.5618
+    shape_vref1_r1tc_ppm = 4.27311
+    shape_vref2_r1tc_ppm = 4.27311
+    shape_ppm = 4.27311
+    constant_beta_shift_mv = 0.61907
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 331.685
+    beta_f = 0.200835
+    n_f = 1.21471
+    jspec_f_na = 184.721
     sink_ratio = 0.940141
-    beta12 = 0.144926
+    beta12 = 0.11834
     r1_mohm = 3.90386
     r1_tc1_ppm = -2320
-    model_vn_nv = 187.352
-    model_vn_r1_nv = 3.64525
-    model_vn_without_r1_nv = 187.316
+    model_vn_nv = 186.909
+    model_vn_r1_nv = 3.76793
+    model_vn_without_r1_nv = 186.871
 
 ss_cold_low_rc_active_0_vdd_1.8:
 
-    err_mv = 0.0867958
-    err_r1tc_mv = 0.0910585
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.44036
+    err_mv = 0.0664877
+    err_r1tc_mv = 0.0617664
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0744562
     fit_sink = 0.00938623
-    fit_beta12 = 0.00186934
-    model_drift_plain_ppm = 12.9008
-    shape_vref1_ppm = 3.05799
-    shape_vref2_ppm = 3.058
-    model_drift_r1tc_ppm = 101.663
-    shape_vref1_r1tc_ppm = 1.8025
-    shape_vref2_r1tc_ppm = 1.80251
-    shape_ppm = 3.058
-    constant_beta_shift_mv = 0.687611
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 337.431
-    beta_f = 0.199994
-    n_f = 1.35842
+    fit_beta12 = 0.00113049
+    model_drift_plain_ppm = 16.6172
+    shape_vref1_ppm = 1.09744
+    shape_vref2_ppm = 1.09744
+    model_drift_r1tc_ppm = 100.809
+    shape_vref1_r1tc_ppm = 4.14368
+    shape_vref2_r1tc_ppm = 4.14365
+    shape_ppm = 4.14368
+    constant_beta_shift_mv = 0.61817
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 329.509
+    beta_f = 0.200592
+    n_f = 1.21228
+    jspec_f_na = 185.402
     sink_ratio = 0.940141
-    beta12 = 0.126678
+    beta12 = 0.100928
     r1_mohm = 3.9038
     r1_tc1_ppm = -2320
-    model_vn_nv = 185.418
-    model_vn_r1_nv = 3.69965
-    model_vn_without_r1_nv = 185.381
+    model_vn_nv = 185.146
+    model_vn_r1_nv = 3.81758
+    model_vn_without_r1_nv = 185.107
 
 ss_cold_low_rc_active_0_vdd_1.95:
 
-    err_mv = 0.102248
-    err_r1tc_mv = 0.0911692
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4223
+    err_mv = 0.080045
+    err_r1tc_mv = 0.0749879
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0794749
     fit_sink = 0.00938623
-    fit_beta12 = 0.00203641
-    model_drift_plain_ppm = 7.97228
-    shape_vref1_ppm = 5.09352
-    shape_vref2_ppm = 5.0935
-    model_drift_r1tc_ppm = 106.272
-    shape_vref1_r1tc_ppm = 1.97154
-    shape_vref2_r1tc_ppm = 1.97154
-    shape_ppm = 5.09352
-    constant_beta_shift_mv = 0.683672
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 336.348
-    beta_f = 0.199981
-    n_f = 1.35693
+    fit_beta12 = 0.00128887
+    model_drift_plain_ppm = 11.2979
+    shape_vref1_ppm = 1.24671
+    shape_vref2_ppm = 1.24673
+    model_drift_r1tc_ppm = 105.803
+    shape_vref1_r1tc_ppm = 3.90913
+    shape_vref2_r1tc_ppm = 3.90913
+    shape_ppm = 3.90913
+    constant_beta_shift_mv = 0.620831
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 328.446
+    beta_f = 0.200587
+    n_f = 1.21119
+    jspec_f_na = 186.101
     sink_ratio = 0.940141
-    beta12 = 0.118278
+    beta12 = 0.0929109
     r1_mohm = 3.90377
     r1_tc1_ppm = -2320
-    model_vn_nv = 184.427
-    model_vn_r1_nv = 3.72986
-    model_vn_without_r1_nv = 184.389
+    model_vn_nv = 184.222
+    model_vn_r1_nv = 3.84457
+    model_vn_without_r1_nv = 184.182
 
 ss_cold_low_rc_active_1_vdd_1.5:
 
-    err_mv = 0.0968654
-    err_r1tc_mv = 0.100176
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4421
+    err_mv = 0.188016
+    err_r1tc_mv = 0.188483
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0845973
     fit_sink = 0.00938623
-    fit_beta12 = 0.00153486
-    model_drift_plain_ppm = 22.7023
-    shape_vref1_ppm = 2.61944
-    shape_vref2_ppm = 2.61943
-    model_drift_r1tc_ppm = 92.365
-    shape_vref1_r1tc_ppm = 2.50032
-    shape_vref2_r1tc_ppm = 2.50032
-    shape_ppm = 2.61944
-    constant_beta_shift_mv = 0.681294
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 339.646
-    beta_f = 0.200192
-    n_f = 1.36155
+    fit_beta12 = 0.000814409
+    model_drift_plain_ppm = 25.5984
+    shape_vref1_ppm = 4.88929
+    shape_vref2_ppm = 4.88929
+    model_drift_r1tc_ppm = 92.5586
+    shape_vref1_r1tc_ppm = 4.96853
+    shape_vref2_r1tc_ppm = 4.96854
+    shape_ppm = 4.96854
+    constant_beta_shift_mv = 0.619074
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 331.685
+    beta_f = 0.200835
+    n_f = 1.21471
+    jspec_f_na = 184.721
     sink_ratio = 0.940141
-    beta12 = 0.144927
+    beta12 = 0.11834
     r1_mohm = 3.90392
     r1_tc1_ppm = -2320
-    model_vn_nv = 187.352
-    model_vn_r1_nv = 3.64529
-    model_vn_without_r1_nv = 187.316
+    model_vn_nv = 186.911
+    model_vn_r1_nv = 3.76798
+    model_vn_without_r1_nv = 186.873
 
 ss_cold_low_rc_active_1_vdd_1.8:
 
-    err_mv = 0.0808323
-    err_r1tc_mv = 0.083477
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.44036
+    err_mv = 0.166488
+    err_r1tc_mv = 0.165322
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0744562
     fit_sink = 0.00938623
-    fit_beta12 = 0.00186929
-    model_drift_plain_ppm = 12.9044
-    shape_vref1_ppm = 3.26216
-    shape_vref2_ppm = 3.26216
-    model_drift_r1tc_ppm = 101.66
-    shape_vref1_r1tc_ppm = 1.47507
-    shape_vref2_r1tc_ppm = 1.47507
-    shape_ppm = 3.26216
-    constant_beta_shift_mv = 0.687616
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 337.431
-    beta_f = 0.199994
-    n_f = 1.35842
+    fit_beta12 = 0.00113044
+    model_drift_plain_ppm = 16.6205
+    shape_vref1_ppm = 3.62951
+    shape_vref2_ppm = 3.62959
+    model_drift_r1tc_ppm = 100.806
+    shape_vref1_r1tc_ppm = 3.36154
+    shape_vref2_r1tc_ppm = 3.36158
+    shape_ppm = 3.62959
+    constant_beta_shift_mv = 0.618174
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 329.509
+    beta_f = 0.200592
+    n_f = 1.21228
+    jspec_f_na = 185.402
     sink_ratio = 0.940141
-    beta12 = 0.126679
+    beta12 = 0.100928
     r1_mohm = 3.90386
     r1_tc1_ppm = -2320
-    model_vn_nv = 185.421
-    model_vn_r1_nv = 3.69968
-    model_vn_without_r1_nv = 185.384
+    model_vn_nv = 185.145
+    model_vn_r1_nv = 3.81763
+    model_vn_without_r1_nv = 185.106
 
 ss_cold_low_rc_active_1_vdd_1.95:
 
-    err_mv = 0.0944318
-    err_r1tc_mv = 0.0835068
-    fit_diode_mv = 0.985185
-    fit_follower_mv = 1.4223
+    err_mv = 0.174245
+    err_r1tc_mv = 0.172521
+    fit_diode_mv = 0.0976138
+    fit_follower_mv = 0.0794749
     fit_sink = 0.00938623
-    fit_beta12 = 0.00203633
-    model_drift_plain_ppm = 7.9756
-    shape_vref1_ppm = 5.12758
-    shape_vref2_ppm = 5.12758
-    model_drift_r1tc_ppm = 106.269
-    shape_vref1_r1tc_ppm = 1.66538
-    shape_vref2_r1tc_ppm = 1.66538
-    shape_ppm = 5.12758
-    constant_beta_shift_mv = 0.683677
-    vth_d_mv = 435.886
-    vth_d_tc_uv_per_c = -1137.03
-    n_d = 1.62467
-    vth_f_mv = 336.348
-    beta_f = 0.199981
-    n_f = 1.35693
+    fit_beta12 = 0.0012888
+    model_drift_plain_ppm = 11.3012
+    shape_vref1_ppm = 4.51319
+    shape_vref2_ppm = 4.51319
+    model_drift_r1tc_ppm = 105.8
+    shape_vref1_r1tc_ppm = 3.10216
+    shape_vref2_r1tc_ppm = 3.10219
+    shape_ppm = 4.51319
+    constant_beta_shift_mv = 0.620836
+    vth_d_mv = 433.3
+    vth_d_tc_uv_per_c = -1129.62
+    n_d = 1.51392
+    jspec_d_na = 1628.38
+    vth_f_mv = 328.446
+    beta_f = 0.200587
+    n_f = 1.21119
+    jspec_f_na = 186.101
     sink_ratio = 0.940141
-    beta12 = 0.118278
+    beta12 = 0.0929112
     r1_mohm = 3.90383
     r1_tc1_ppm = -2320
-    model_vn_nv = 184.427
-    model_vn_r1_nv = 3.72989
-    model_vn_without_r1_nv = 184.389
+    model_vn_nv = 184.221
+    model_vn_r1_nv = 3.84462
+    model_vn_without_r1_nv = 184.181
 
 tt_active_0_vdd_1.5:
 
-    err_mv = 0.0767303
-    err_r1tc_mv = 0.098054
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.3994
+    err_mv = 0.0618473
+    err_r1tc_mv = 0.0584049
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0855199
     fit_sink = 0.00928739
-    fit_beta12 = 0.00161185
-    model_drift_plain_ppm = 63.4123
-    shape_vref1_ppm = 2.0431
-    shape_vref2_ppm = 2.04311
-    model_drift_r1tc_ppm = 57.5223
-    shape_vref1_r1tc_ppm = 5.36196
-    shape_vref2_r1tc_ppm = 5.36198
-    shape_ppm = 5.36198
-    constant_beta_shift_mv = 0.733525
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 318.363
-    beta_f = 0.200269
-    n_f = 1.36067
+    fit_beta12 = 0.00096476
+    model_drift_plain_ppm = 64.7731
+    shape_vref1_ppm = 1.46557
+    shape_vref2_ppm = 1.46557
+    model_drift_r1tc_ppm = 60.2522
+    shape_vref1_r1tc_ppm = 4.42794
+    shape_vref2_r1tc_ppm = 4.42795
+    shape_ppm = 4.42795
+    constant_beta_shift_mv = 0.670902
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 310.501
+    beta_f = 0.200867
+    n_f = 1.21552
+    jspec_f_na = 189.282
     sink_ratio = 0.942095
-    beta12 = 0.185738
+    beta12 = 0.153582
     r1_mohm = 4.59265
     r1_tc1_ppm = -2470
-    model_vn_nv = 201.296
-    model_vn_r1_nv = 4.86059
-    model_vn_without_r1_nv = 201.238
+    model_vn_nv = 199.314
+    model_vn_r1_nv = 5.08415
+    model_vn_without_r1_nv = 199.249
 
 tt_active_0_vdd_1.8:
 
-    err_mv = 0.0731942
-    err_r1tc_mv = 0.101256
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.42634
+    err_mv = 0.0657888
+    err_r1tc_mv = 0.0617422
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0798256
     fit_sink = 0.00928739
-    fit_beta12 = 0.00140786
-    model_drift_plain_ppm = 54.2529
-    shape_vref1_ppm = 1.40021
-    shape_vref2_ppm = 1.4002
-    model_drift_r1tc_ppm = 65.958
-    shape_vref1_r1tc_ppm = 5.91373
-    shape_vref2_r1tc_ppm = 5.91373
-    shape_ppm = 5.91373
-    constant_beta_shift_mv = 0.732355
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 316.153
-    beta_f = 0.199999
-    n_f = 1.35768
+    fit_beta12 = 0.000865015
+    model_drift_plain_ppm = 54.557
+    shape_vref1_ppm = 0.978308
+    shape_vref2_ppm = 0.97829
+    model_drift_r1tc_ppm = 69.7122
+    shape_vref1_r1tc_ppm = 3.87323
+    shape_vref2_r1tc_ppm = 3.87324
+    shape_ppm = 3.87324
+    constant_beta_shift_mv = 0.670572
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 308.318
+    beta_f = 0.200623
+    n_f = 1.21311
+    jspec_f_na = 189.999
     sink_ratio = 0.942095
-    beta12 = 0.166176
+    beta12 = 0.134949
     r1_mohm = 4.59257
     r1_tc1_ppm = -2470
-    model_vn_nv = 199.375
-    model_vn_r1_nv = 4.90215
-    model_vn_without_r1_nv = 199.314
+    model_vn_nv = 197.567
+    model_vn_r1_nv = 5.11
+    model_vn_without_r1_nv = 197.501
 
 tt_active_0_vdd_1.95:
 
-    err_mv = 0.0535605
-    err_r1tc_mv = 0.0707058
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.34012
+    err_mv = 0.0798086
+    err_r1tc_mv = 0.0747953
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0724983
     fit_sink = 0.00928739
-    fit_beta12 = 0.00131101
-    model_drift_plain_ppm = 47.7994
-    shape_vref1_ppm = 2.47424
-    shape_vref2_ppm = 2.47424
-    model_drift_r1tc_ppm = 72.2753
-    shape_vref1_r1tc_ppm = 4.60387
-    shape_vref2_r1tc_ppm = 4.60385
-    shape_ppm = 4.60387
-    constant_beta_shift_mv = 0.736428
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 315.065
-    beta_f = 0.20001
-    n_f = 1.35596
+    fit_beta12 = 0.000949242
+    model_drift_plain_ppm = 48.9505
+    shape_vref1_ppm = 0.715061
+    shape_vref2_ppm = 0.715033
+    model_drift_r1tc_ppm = 74.9738
+    shape_vref1_r1tc_ppm = 3.57918
+    shape_vref2_r1tc_ppm = 3.57918
+    shape_ppm = 3.57918
+    constant_beta_shift_mv = 0.673364
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 307.258
+    beta_f = 0.200614
+    n_f = 1.21211
+    jspec_f_na = 191.036
     sink_ratio = 0.942095
-    beta12 = 0.157117
+    beta12 = 0.126319
     r1_mohm = 4.59252
     r1_tc1_ppm = -2470
-    model_vn_nv = 198.35
-    model_vn_r1_nv = 4.92967
-    model_vn_without_r1_nv = 198.289
+    model_vn_nv = 196.653
+    model_vn_r1_nv = 5.1243
+    model_vn_without_r1_nv = 196.586
 
 tt_active_1_vdd_1.5:
 
-    err_mv = 0.0717229
-    err_r1tc_mv = 0.0909609
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.3994
+    err_mv = 0.154854
+    err_r1tc_mv = 0.152261
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0855199
     fit_sink = 0.00928739
-    fit_beta12 = 0.00161181
-    model_drift_plain_ppm = 63.4158
-    shape_vref1_ppm = 2.15571
-    shape_vref2_ppm = 2.15571
-    model_drift_r1tc_ppm = 57.519
-    shape_vref1_r1tc_ppm = 5.08141
-    shape_vref2_r1tc_ppm = 5.08141
-    shape_ppm = 5.08141
-    constant_beta_shift_mv = 0.73353
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 318.363
-    beta_f = 0.200269
-    n_f = 1.36067
+    fit_beta12 = 0.000964865
+    model_drift_plain_ppm = 64.7762
+    shape_vref1_ppm = 4.52641
+    shape_vref2_ppm = 4.52642
+    model_drift_r1tc_ppm = 60.2492
+    shape_vref1_r1tc_ppm = 3.0141
+    shape_vref2_r1tc_ppm = 3.0141
+    shape_ppm = 4.52642
+    constant_beta_shift_mv = 0.670907
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 310.501
+    beta_f = 0.200867
+    n_f = 1.21552
+    jspec_f_na = 189.282
     sink_ratio = 0.942095
-    beta12 = 0.185739
+    beta12 = 0.153582
     r1_mohm = 4.59273
     r1_tc1_ppm = -2470
-    model_vn_nv = 201.296
-    model_vn_r1_nv = 4.86063
-    model_vn_without_r1_nv = 201.237
+    model_vn_nv = 199.317
+    model_vn_r1_nv = 5.08421
+    model_vn_without_r1_nv = 199.252
 
 tt_active_1_vdd_1.8:
 
-    err_mv = 0.0684234
-    err_r1tc_mv = 0.0948345
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.42634
+    err_mv = 0.143941
+    err_r1tc_mv = 0.139692
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0798256
     fit_sink = 0.00928739
-    fit_beta12 = 0.00140787
-    model_drift_plain_ppm = 54.2562
-    shape_vref1_ppm = 1.50454
-    shape_vref2_ppm = 1.50455
-    model_drift_r1tc_ppm = 65.9547
-    shape_vref1_r1tc_ppm = 5.70553
-    shape_vref2_r1tc_ppm = 5.70552
-    shape_ppm = 5.70553
-    constant_beta_shift_mv = 0.732359
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 316.153
-    beta_f = 0.199999
-    n_f = 1.35768
+    fit_beta12 = 0.000865094
+    model_drift_plain_ppm = 54.5601
+    shape_vref1_ppm = 4.15185
+    shape_vref2_ppm = 4.15185
+    model_drift_r1tc_ppm = 69.7093
+    shape_vref1_r1tc_ppm = 2.26034
+    shape_vref2_r1tc_ppm = 2.26034
+    shape_ppm = 4.15185
+    constant_beta_shift_mv = 0.670577
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 308.318
+    beta_f = 0.200623
+    n_f = 1.21311
+    jspec_f_na = 189.999
     sink_ratio = 0.942095
-    beta12 = 0.166177
+    beta12 = 0.134949
     r1_mohm = 4.59264
     r1_tc1_ppm = -2470
-    model_vn_nv = 199.375
-    model_vn_r1_nv = 4.90219
-    model_vn_without_r1_nv = 199.315
+    model_vn_nv = 197.567
+    model_vn_r1_nv = 5.11005
+    model_vn_without_r1_nv = 197.501
 
 tt_active_1_vdd_1.95:
 
-    err_mv = 0.0486591
-    err_r1tc_mv = 0.0642177
-    fit_diode_mv = 0.961666
-    fit_follower_mv = 1.34012
+    err_mv = 0.153989
+    err_r1tc_mv = 0.149601
+    fit_diode_mv = 0.0992408
+    fit_follower_mv = 0.0724983
     fit_sink = 0.00928739
-    fit_beta12 = 0.00131105
-    model_drift_plain_ppm = 47.8028
-    shape_vref1_ppm = 2.58796
-    shape_vref2_ppm = 2.58796
-    model_drift_r1tc_ppm = 72.272
-    shape_vref1_r1tc_ppm = 4.41239
-    shape_vref2_r1tc_ppm = 4.4124
-    shape_ppm = 4.4124
-    constant_beta_shift_mv = 0.736433
-    vth_d_mv = 418.32
-    vth_d_tc_uv_per_c = -1141.02
-    n_d = 1.62228
-    vth_f_mv = 315.065
-    beta_f = 0.20001
-    n_f = 1.35596
+    fit_beta12 = 0.000949322
+    model_drift_plain_ppm = 48.9536
+    shape_vref1_ppm = 4.158
+    shape_vref2_ppm = 4.158
+    model_drift_r1tc_ppm = 74.9709
+    shape_vref1_r1tc_ppm = 2.16465
+    shape_vref2_r1tc_ppm = 2.16465
+    shape_ppm = 4.158
+    constant_beta_shift_mv = 0.673369
+    vth_d_mv = 415.748
+    vth_d_tc_uv_per_c = -1133.73
+    n_d = 1.51272
+    jspec_d_na = 1652.1
+    vth_f_mv = 307.258
+    beta_f = 0.200614
+    n_f = 1.21211
+    jspec_f_na = 191.036
     sink_ratio = 0.942095
-    beta12 = 0.157118
+    beta12 = 0.126319
     r1_mohm = 4.5926
     r1_tc1_ppm = -2470
-    model_vn_nv = 198.35
-    model_vn_r1_nv = 4.92971
-    model_vn_without_r1_nv = 198.289
+    model_vn_nv = 196.653
+    model_vn_r1_nv = 5.12436
+    model_vn_without_r1_nv = 196.586
 
 The planted faults, each with the row that caught it:
 
-- release_never_conducts: caught by spec:idd_sleep: 4 of 4 runs gave no value: at tt temp=27 vdd=1.8, no line 'idd_sleep_na = number' was printed (only: sleep_vref1, sleep_vref2, active_vref1, active_vref2, sleep_current, active_current)
-- diode_slope_constant: caught by spec:model_shape: 110.428 ppm/C (at most 10) at ss_cold_low_rc active=1 vdd=1.8; 24 values from 80.178 to 110.43, 24 outside
-- follower_widened: caught by spec:model: 2.99019 mV (at most 1) at ss_cold_low_rc active=0 vdd=1.95; 24 values from 2.7452 to 2.9902, 24 outside
-- minimum_pfet_switches: caught by spec:range_step_nominal: 64.6318 mV (at most 1) at ff_hot vdd=1.95; 12 values from 0.0087566 to 64.632, 4 outside
+- release_never_conducts: caught by spec:idd_sleep: 4 of 4 runs gave no value: at tt temp=27 vdd=1.8, no line 'idd_sleep_na = number' was printed (only: sleep_vref1, sleep_vref2, active_vref1, active_vref2, sleep_current, active_current, idd_active_na)
+- diode_slope_constant: caught by spec:model_shape: 34.8545 ppm/C (at most 10) at ss_cold_low_rc active=0 vdd=1.5; 24 values from 21.227 to 34.855, 24 outside
+- m12_drain_switch: caught by spec:mode_excursion_vref2: 5.69354 mV (at most 2) at ff_hot vdd=1.95; 12 values from 2.67 to 5.6935, 12 outside
+- minimum_pfet_switches: no item of spec:range_step_nominal went from pass to fail
+- follower_widened: caught by spec:model: 2.91227 mV (at most 1) at ss_cold_low_rc active=0 vdd=1.8; 24 values from 2.5693 to 2.9123, 24 outside
