@@ -107,6 +107,43 @@ sum on each live node is what that node must absorb. Sums from runs/charge_schem
      - 11.5 / -1.1
      - 13.2 / -1.8
 
+The schematic run carries only the estimated wire loads of the top-level nets. The drawn wire on each switched net,
+read from the extracted netlist of ``make record``'s function run at tt with ``python3 -m wardref.charge wires``,
+adds C dV at each edge (tt, dV from the table of runs/charge_schematic.txt):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Net
+     - Extracted wire (fF)
+     - C dV (fC)
+     - Live node
+   * - PAX, PBX
+     - 51.4, 60.5
+     - 7.8, 9.3
+     - PG, NG through the cascodes
+   * - PCX, PCNX
+     - 38.0, 5.1
+     - 38.5, 4.0
+     - PC, in opposite signs
+   * - N11X
+     - 45.5
+     - 21.1
+     - NG
+   * - N12S
+     - 67.6
+     - 20.2
+     - RS up, PG back to sleep
+   * - DAX, DX (each generator)
+     - 62.8, 22.6
+     - 9.6, 10.5
+     - DN, in opposite signs
+   * - FS, SX (each generator)
+     - 16.7, 43.9
+     - 4.6, 5.6
+     - VREF, in opposite signs
+
 Against the plan's table (15 fC on 1 pF for VREF1's row, 29 fC on 14.5 pF for VREF2's) the outputs receive a few
 femtocoulombs. PG takes the largest share back to sleep, from the M12 sources' slow refill, of which CX returns
 about 35 fC at the edge itself. The figures leave out each switch's own gate feedthrough and channel charge, of
