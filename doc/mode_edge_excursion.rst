@@ -41,10 +41,11 @@ extensions never run against each other. What is left is divided by three capaci
 square), 0.84 pF on NG (CNG, 20 um square) and two more Cf units, 14.5 pF on VREF2 in all. The kickback row judges
 VREF2's share of the comparator's kick over VREF1's own swing, and Cr shrinks the swing while the share reaching
 VREF2 through the sinks' overlap onto NG stays, so CNG and the two Cf units pay for Cr there: with Cr alone the
-kickback figure was -65.9 dB at ff_hot, 1.5 V on the schematic, and it is -68 dB extracted with all three.
+kickback figure was -65.9 dB at ff_hot, 1.5 V on the schematic (a run made while designing, not recorded), and
+it is -69.0 dB extracted with all three (runs/corners.md).
 SF is 2 um wide because its drop at the active current lowers the follower extensions' share and moves VREF by a
 fraction of a millivolt with temperature, which the model does not carry; at 4 um VREF1's excursion rose to 16 mV
-on the schematic (ff_hot, 1.5 V, with 0.55 pF on VREF1).
+on the schematic (ff_hot, 1.5 V, with 0.55 pF on VREF1, a run made while designing, not recorded).
 
 Placements that were simulated and left, on the schematic with its estimated wire loads (function bench's edges,
 runs made while designing and not kept as make targets):
@@ -161,7 +162,7 @@ rows at 5 and 1 mV are not met. The schematic's figures are in runs/schematic.md
 
 A floating node's sleep level decides the next edge's charge. The follower and M12 sources settle at cut-off and
 stay there, so the figures do not depend on how long the sleep lasts: a 20 ms sleep gave the same figures as the
-bench's 4 ms at tt and ff_hot on the schematic.
+bench's 4 ms at tt and ff_hot on the schematic (runs made while designing, not recorded).
 
 The bench's largest time step is 2 us. With it ten times finer (the function deck of signoff/wardref.toml's run at tt, 1.8 V on
 the extracted layout, rerun by hand with ``tran 0.2u 12m 0 0.2u``, not kept) the figures moved from 5.36 to 5.36 mV

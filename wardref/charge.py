@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import logical_lines
 from .post import LIVE, _folder, _say
 from .raw import RawError, read_raw
 
@@ -184,14 +185,8 @@ def spice_number(text):
 
 def capacitors(text):
     """[(net, net, farads)] of the capacitor lines of a SPICE netlist, nets in lower case."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     found = []
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue
