@@ -10,7 +10,7 @@ CORNER ?= tt
 SAMPLES ?= 300
 
 .PHONY: all netlists layout test antenna matching check signoff function bench sweep-temp montecarlo record record-layout record-schematic crossings \
-	charge design-failures model-fault release datasheet clean
+	charge off-budget design-failures model-fault release datasheet clean verilog
 
 all: netlists layout
 
@@ -53,6 +53,17 @@ antenna: layout
 		echo "antenna violations: $$(grep -c 'Antenna violation' build/layout/antenna.log)"; exit 1; fi
 	@echo "antenna: no violation"
 
+# the blackbox for a chip's top level, read with and without the power pins
+verilog: build/verilog/wardref.vvp build/verilog/wardref.power.vvp
+
+build/verilog/wardref.vvp: verilog/wardref.v
+	@mkdir -p $(@D)
+	iverilog -Wall -s wardref -o $@ $<
+
+build/verilog/wardref.power.vvp: verilog/wardref.v
+	@mkdir -p $(@D)
+	iverilog -Wall -DUSE_POWER_PINS -s wardref -o $@ $<
+
 # matching and device list of the drawn reference, from Magic's extraction
 matching: netlists layout
 	python3 -m wardref.matching $(LAYOUT) wardref --all --schematic build/spice/wardref.bare.spice
@@ -61,7 +72,7 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 
 # the test command: pytest, then every configuration whole, then what is still open
-check: test antenna
+check: test antenna verilog
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -95,7 +106,7 @@ montecarlo: netlists layout
 
 # the corner tables that README.md quotes: a whole run on the extracted layout, and every bench on the schematic
 # with its estimated wire loads
-BENCHES := function startup drift psrr noise idd mismatch loop kickback model
+BENCHES := function startup drift psrr noise idd mismatch loop kickback model enable
 VALUES := awk -F, 'NR == 1 {print "| Row | Where | Value | Unit |"; print "|---|---|---|---|"; next} {print "| " $$1 " | " $$2 " | " $$3 " | " $$4 " |"}'
 
 record: netlists layout
@@ -153,6 +164,16 @@ charge: netlists
 	  for log in build/signoff/charge/spec/charge/*/post.log; do [ -f $$log ] || continue; \
 	    echo; echo "$$(basename $$(dirname $$log)):"; echo; sed 's/^/    /' $$log; done; exit $$status ) \
 	  > runs/charge_schematic.txt; status=$$?; cat runs/charge_schematic.txt; exit $$status
+
+# each device's current with EN low at ff_hot, the corner of the largest off current
+off-budget: netlists
+	@mkdir -p runs
+	@( echo "Written by make off-budget, $$(date -u +%F), from signoff sim sweeps/off_budget.toml off_budget at ff_hot, 1.95 V."; \
+	  echo "Schematic with the estimated wire loads; EN low, the drain current of each device at the operating point."; echo; \
+	  signoff sim sweeps/off_budget.toml off_budget --corner ff_hot --at vdd=1.95 --schematic -D wires=wired \
+	    --out build/signoff/off_budget 2>&1; status=$$?; \
+	  for log in build/signoff/off_budget/spec/off_budget/*/post.log; do [ -f $$log ] || continue; \
+	    echo; sed 's/^/    /' $$log; done; exit $$status ) > runs/off_budget.txt; status=$$?; cat runs/off_budget.txt; exit $$status
 
 design-failures: netlists
 	bash runs/design_failures.sh

@@ -10,6 +10,8 @@ rsup vdd_src vdd 100
 
 * MODE input: sleep, active from 20 us, sleep from 120 us (the inverter turns it over); the op takes the dc value
 vmode mode_src 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 20.001u 0 120u 0 120.001u {vdd})
+* EN high through its inverter
+ven en_src 0 0
 
 vedge_up edge_up 0 20u
 vedge_down edge_down 0 120u

@@ -10,6 +10,8 @@ wardref drift: both outputs from 0 to 70 C, each temperature its own live operat
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 100
 vmode mode_src 0 {vdd*(1-active)}
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 let temps = vector(15)*5

@@ -9,6 +9,8 @@ rsup vdd_src vdd 100
 
 * MODE input: sleep, active from 4 ms, sleep from 8 ms (the inverter turns it over)
 vmode mode_src 0 pwl(0 {vdd} 4m {vdd} 4.000001m 0 8m 0 8.000001m {vdd})
+* EN high through its inverter
+ven en_src 0 0
 
 * edge times for the settling measure
 vedge_up edge_up 0 4m

@@ -8,6 +8,8 @@ rsup vdd_src vdd 100
 
 * sleep, then active from 3 ms
 vmode mode_src 0 pwl(0 {vdd} 3m {vdd} 3.000001m 0)
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 tran 2u 6m uic

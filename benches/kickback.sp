@@ -8,6 +8,8 @@ rsup vdd_src vdd 100
 
 * active range from power-up (the inverter turns MODE over)
 vmode mode_src 0 0
+* EN high through its inverter
+ven en_src 0 0
 
 * the comparator's latch: a full-swing 100 kHz clock from a kit inverter through its 15 fF of input coupling,
 * started once both outputs have settled

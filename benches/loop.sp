@@ -12,6 +12,8 @@ wardref loop: the core loop's response to one injection, at PG or at NG
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 100
 vmode mode_src 0 {vdd*(1-active)}
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 op

@@ -10,6 +10,8 @@ wardref mismatch: settled outputs of one mismatch sample at the live operating p
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 100
 vmode mode_src 0 {vdd*(1-active)}
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 * vectors made before the first analysis live in the const plot, which the second op still sees

@@ -8,6 +8,8 @@ wardref psrr: supply rejection at the live operating point
 vsup vdd_src 0 dc {vdd} ac 1
 rsup vdd_src vdd 100
 vmode mode_src 0 {vdd*(1-active)}
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 op

@@ -6,6 +6,8 @@ wardref startup: 10 us supply ramp in the sleep range
 vsup vdd_src 0 pwl(0 0 10u {vdd})
 rsup vdd_src vdd 100
 vmode mode_src 0 {vdd}
+* EN high through its inverter
+ven en_src 0 0
 
 .control
 tran 2u 4m uic

@@ -8,7 +8,8 @@ follower F, so each output is the threshold difference of the two device types p
 current-density ratio. VREF1 serves a wake-up comparator. VREF2 has its own 14.5 pF MIM filter and serves an
 acquisition ADC, so comparator kickback stays off the ADC reference. MODE selects a sleep range of about 15 nA a
 branch or an active range at ten times that, with every current density kept, so the nominal circuit's outputs do
-not move between the ranges (each part steps by its own mismatch, see Range change). There is no trim.
+not move between the ranges (each part steps by its own mismatch, see Range change). EN low powers the cell
+down, with both outputs held at VSS. There is no trim.
 
 Every figure here names its run. Figures of the extracted layout (Magic, capacitance only) come from the whole
 sign-off run that ``make record`` makes (runs/signoff_run.txt and runs/corners.md). Figures of the schematic, with
@@ -32,15 +33,23 @@ Pins
    * - VSS
      - supply
      - ground, also the substrate of every nfet
+   * - EN
+     - input
+     - CMOS level from the VDD domain; high turns the reference on, low powers it down with both outputs at VSS
    * - MODE
      - input
-     - CMOS level from the VDD domain; high selects the active range, low the sleep range
+     - CMOS level from the VDD domain; high selects the active range, low the sleep range; ignored while EN is low
    * - VREF1
      - output
      - reference for the wake-up comparator, about 127 mV, high impedance, with 1 pF to VSS inside the cell
    * - VREF2
      - output
      - reference for the ADC, about 127 mV, with 14.5 pF to VSS inside the cell
+
+The ports are VDD VSS EN MODE VREF1 VREF2, in this order in the SPICE subcircuit, verilog/wardref.v and
+xschem/wardref.sym. The earlier cell had five ports, without EN, and an instance written for it
+(``xdut vdd 0 mode vref1 vref2 wardref``) stops ngspice with "Too few parameters for subcircuit type". Tie EN
+high where the power-down is not used.
 
 Operating conditions
 --------------------
@@ -55,8 +64,8 @@ Operating conditions
      - 1.5 to 1.95 V, rising from 0 V in 10 us or slower through 100 ohm in the testbenches
    * - Temperature
      - 0 to 70 C
-   * - MODE driver
-     - a standard cell inverter (sky130_fd_sc_hd__inv_1) through 1 kohm in the testbenches
+   * - EN and MODE drivers
+     - a standard cell inverter (sky130_fd_sc_hd__inv_1) each, through 1 kohm in the testbenches
    * - VREF1 load
      - a gate, the comparator's input (nfet_01v8 4/1 in the testbenches)
    * - VREF2 load
@@ -78,7 +87,7 @@ runs/montecarlo_samples.csv). The bench column names the bench of signoff/wardre
 
 .. include:: datasheet_table.rst
 
-The layout is 128.8 um by 135.9 um, 17,510 um2 (the area goal of signoff/wardref_layout.toml,
+The layout is 128.8 um by 149.7 um, 19,276 um2 (the area goal of signoff/wardref_layout.toml,
 runs/signoff_layout_run.txt). Its DRC is clean in both decks, it matches its schematic, its LEF abstract is true to
 it, and Magic's antenna check with the kit's rules finds no violation (``make antenna``).
 
@@ -105,9 +114,67 @@ Start-up
 
 .. image:: datasheet_startup.png
 
-C0 pulls PG and PC low as the supply rises, and MR releases them once NG conducts. Both outputs are within 1 % of
+C0 pulls PG and PC low as the supply rises (with EN high, ON follows VDD and lifts C0's top plate), and MR
+releases them once NG conducts. Both outputs are within 1 % of
 their final value 110 us after the supply ramp at worst (ss_cold at 1.5 V, startup bench, extracted,
 runs/corners.md).
+
+Power-down and enable
+---------------------
+
+.. image:: datasheet_enable.png
+
+EN (active high) drives a two-inverter buffer whose outputs OFF and ON power the cell down while EN is low: ON
+holds PG at VDD, so that every PMOS branch is off, and OFF holds NG, both diode lines, both outputs and the start-up
+node K at VSS. The MODE buffer is a NAND with ON, so every range switch is open in power-down whatever MODE does.
+C0 hangs from ON rather than VDD. A supply ramp with EN high lifts ON with VDD and kicks K as before, and a rise of
+EN with the supply steady lifts ON within tens of nanoseconds, which kicks K to nearly VDD and starts the core
+again. OFF falls before ON rises, so K is released before it is kicked. ON falls slowly (its nfet is 0.42/4), so at
+EN's fall C0 pulls K only millivolts below VSS through MKO.
+
+With EN low the cell draws at most 126 pA (ff_hot at 1.95 V), 24 pA at tt and 19 pA at ss_cold (enable bench,
+extracted, runs/corners.md), after a supply ramp with EN low and 0.5 to 1 ms after EN falls in either range. The
+bench measures it with gmin at 1e-15 S and checks that 1e-16 S moves it by under 5 %. Both outputs are within
+1.3 mV of VSS 100 us after EN falls and stay there through a supply ramp with EN low. After 1 ms low, both outputs
+are within 1 % of their final values at most 100 us after EN rises in the sleep range (ss_cold at 1.5 V) and 11 us
+in the active range, and a 2 us low pulse on EN is recovered from within 11 us (the same run). The core overshoots
+at the kick, so within the first few microseconds after EN rises VREF1 peaks at 0.44 V and VREF2 at 0.30 V at tt
+and 1.8 V, and at 0.52 V and 0.35 V at ff_hot and 1.95 V (the same run's waveforms). A comparator on VREF1 should
+ignore its output for the enable time.
+
+The inverters are on through the whole supply range, so each leaves one device off. Their pfets are 1/0.25 and
+their nfets 0.5/0.5 (0.42/4 for ON's), so that each leaks a few picoamps at ff_hot, where a 1/0.15 pfet leaks 12
+to 30 nA. ``make off-budget`` (runs/off_budget.txt, schematic, ff_hot at 1.95 V) lists the current of every device
+with EN low:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Device, EN low
+     - pA
+     - Path
+   * - MPU (PG to VDD), on
+     - 42
+     - M12 and its extensions off from PG to RS
+   * - MVO of each generator (VREF to VSS), on
+     - 23
+     - the follower F and its extensions off from VDD
+   * - MB (PC's diode), on
+     - 12
+     - MBN and its extensions off from PC
+   * - MDO of each generator, MNG, on
+     - 6
+     - the cascoded copies off into DN and NG
+   * - each buffer device
+     - 0.5 to 1.9
+     - MNE1, MPE2, MN1E and MP2 off, with MODE low
+   * - whole cell (supply current)
+     - 138
+     - MODE low; 139 with MODE high
+
+The largest share is the off current of the wide, long devices that PG and NG turn off (M12 is 140 um wide in all,
+F 32.5 um), and the buffers take under 8 pA together. The stretch figure of 100 pA is therefore not met at ff_hot.
 
 Range change
 ------------
@@ -117,12 +184,13 @@ Range change
 Each range change connects or disconnects the nine extensions of every device. The followers and M12 are switched at
 their sources and every other device at its drain, so that at the return to sleep each floating terminal is refilled
 from a supply, and what the edge to the active range moves is restored at the active current. 1 pF on VREF1, 0.84 pF
-on NG and Cf take what is left (doc/mode_edge_excursion.rst). VREF1 departs from its level by at most 7.7 mV (ff_hot,
-1.95 V, back to sleep) and VREF2 by at most 1.75 mV (ff_hot, 1.5 V), 5.8 and 1.5 mV at tt (function bench, extracted,
-runs/corners.md), and both are back within 1 % at most 34 us after either edge (tt, 1.5 V, the same run). The plot
+on NG and Cf take what is left (doc/mode_edge_excursion.rst). VREF1 departs from its level by at most 7.75 mV (ff_hot,
+1.95 V, back to sleep) and VREF2 by at most 1.73 mV (ff_hot, 1.5 V, back to sleep), 5.6 and 1.5 mV at tt (function
+bench, extracted, runs/corners.md), and both are back within 1 % at most 34 us after either edge (ff_hot, 1.5 V, the
+same run). The plot
 shows tt and the other corners, each at its own supply (ss_cold 1.5 V, ff_hot 1.95 V).
 
-On the nominal circuit the outputs differ between the ranges by at most 0.151 mV (row range_step_nominal,
+On the nominal circuit the outputs differ between the ranges by at most 0.211 mV (row range_step_nominal,
 extracted, runs/corners.md). Mismatch gives each part its own difference, because the sleep range runs on one unit
 of each device and the active range on ten, so a part's outputs do not stay within that figure. Over 300 samples
 at tt the active range's output less the sleep range's has a sigma of 2.51 mV for VREF1 and 2.82 mV for VREF2,
@@ -239,4 +307,7 @@ the sign-off rows' 30 samples on both the extracted layout (``make record``) and
 record-schematic``). Noise ran in the active range only. The model's noise leaves out the cascodes, the range
 switches and the start-up devices. The drift with R1's coefficient rests on the kit's model card, because ngspice
 drops that coefficient. The charge at each MODE edge (``make charge``) ran on the schematic with its estimated wire loads only, and
-the excursion figures' check with a tenfold finer time step at tt and 1.8 V only.
+the excursion figures' check with a tenfold finer time step at tt and 1.8 V only. The off budget
+(``make off-budget``) ran on the schematic at ff_hot and 1.95 V only. The enable bench's waveforms use Gear's method
+(doc/enable_floating_node.rst), and the other benches keep ngspice's trapezoidal rule, which was compared with
+Gear's method on the startup bench at tt only.

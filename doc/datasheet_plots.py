@@ -300,6 +300,45 @@ def startup(root, samples):
     return figure, inputs.read, []
 
 
+def enable(root, samples):
+    traces = ["time", "v(vref1)", "v(vref2)", "v(en)", "v(rise_sleep)"]
+    runs, inputs = {}, Inputs()
+    for corner in CORNERS:
+        folder = run_folder(root, "enable", corner)
+        inputs.read.append(folder)
+        runs[corner] = inputs.take(raw, folder / "enable.raw", traces)
+    inputs.check()
+
+    figure, axes = figure_with(2, "Power-down and enable: EN low 4 to 5 ms (sleep) and 8 to 9 ms (active)")
+    typical = runs["tt"]
+    axis = axes[0]
+    axis.plot(typical["time"] * 1e3, typical["v(vref1)"] * 1e3, color=OUTPUT_COLOURS["vref1"], label="VREF1", **WIDE)
+    axis.plot(typical["time"] * 1e3, typical["v(vref2)"] * 1e3, "--", color=OUTPUT_COLOURS["vref2"], label="VREF2",
+              **WIDE)
+    axis.plot(typical["time"] * 1e3, typical["v(en)"] / max(typical["v(en)"]) * 150, color="gray", label="EN (scaled)",
+              **THIN)
+    axis.set_ylim(-5, 200)
+    axis.set_xlabel("time from the start of the supply ramp (ms)")
+    axis.set_ylabel("output (mV)")
+    axis.set_title("tt, 1.8 V, the whole run (MODE high from 7 ms)")
+    axis.legend(loc="upper left")
+
+    axis = axes[1]
+    for corner in CORNERS:
+        data = runs[corner]
+        rise = float(data["v(rise_sleep)"][-1])
+        axis.plot((data["time"] - rise) * 1e3, data["v(vref1)"] * 1e3, color=COLOURS[corner], **WIDE)
+        axis.plot((data["time"] - rise) * 1e3, data["v(vref2)"] * 1e3, "--", color=COLOURS[corner], **WIDE)
+    axis.set_xlim(-0.02, 0.3)
+    axis.set_ylim(-5, 200)
+    axis.set_xlabel("time from EN's second rise, sleep range (ms)")
+    axis.set_title("enable after 1 ms low, each corner")
+    outputs = [Line2D([], [], color="black", label="VREF1"), Line2D([], [], color="black", ls="--", label="VREF2")]
+    corner_legend(axis, outputs, loc="upper right")
+    finish(figure, f"{RUN}, {shown(root / 'enable')}")
+    return figure, inputs.read, []
+
+
 EDGE_BEFORE, EDGE_AFTER = 0.02e-3, 0.1e-3
 
 
@@ -459,7 +498,7 @@ def model(root, samples):
 
 
 PLOTS = {"vref_temperature": vref_temperature, "idd_temperature": idd_temperature, "psrr": psrr, "noise": noise,
-         "startup": startup, "mode_edges": mode_edges, "mismatch": mismatch, "model": model}
+         "startup": startup, "enable": enable, "mode_edges": mode_edges, "mismatch": mismatch, "model": model}
 
 
 def main(argv=None):

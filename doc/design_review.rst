@@ -7,7 +7,7 @@ against the wardref specification added two cases (S1 and S2). The drawing plan 
 the ranges (X1). The model's plan was reviewed before the model was written (findings 14 to 18). The first drawing, signed off,
 was reviewed with its GDS, its extraction and its benches (findings 19 to 27), and so was the plan of the second
 drawing (findings 28 to 31). The second drawing was reviewed in turn (findings 32 to 35), and so were the plans of
-the range change and the power-down (findings 36 to 40, of which 38 to 40 belong to the power-down, not built yet). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
+the range change and the power-down (findings 36 to 40, of which 38 to 40 belong to the power-down). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
 or run that covers it. The failing cases of findings 1 to 13 quote the reviews' own arithmetic. Figures of this
 circuit come from the extracted layout (runs/corners.md) unless a row names the schematic (runs/schematic.md,
 with the estimated wire loads, and runs/design_failures.txt). No limit was eased.
@@ -347,19 +347,23 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
        is left, and 20 fF from ACTB to PG gives PG part of the M12 sources' charge at once
        (doc/mode_edge_excursion.rst).
      - Rows mode_excursion_vref1 (at most 15 mV) and mode_excursion_vref2 (at most 2 mV) of
-       signoff/wardref.toml, at every corner and supply on the extracted layout (worst 7.7 and 1.75 mV,
+       signoff/wardref.toml, at every corner and supply on the extracted layout (worst 7.75 and 1.73 mV,
        runs/corners.md), with stretch rows at 5 and 1 mV, and mode_settle. The planted fault
-       tests/faults/m12_drain_switch.patch puts the M12 switch back at the drains (VREF2 2.7 to 5.7 mV).
+       tests/faults/m12_drain_switch.patch puts the M12 switch back at the drains (VREF2 3.0 to 5.8 mV).
    * - 33
      - The cell cannot be turned off, so a shelved monitor still draws about 106 nA at tt.
      - moderate
-     - Not built yet: the power-down with EN and a second start-up trigger is its own piece of work.
-     - signoff/pending (power_down).
+     - EN (active high) is the sixth port. With EN low, OFF and ON from its buffer hold PG at VDD and NG, both
+       DN lines, both outputs and K at VSS, and the MODE buffer is gated by ON, so every branch is off. C0 hangs
+       from ON instead of VDD, so that ON's rise kicks K as a supply ramp does.
+     - Rows idd_off, off_vref, startup_en, startup_en_active and startup_en_pulse (benches/enable.sp); the
+       device budget in runs/off_budget.txt (``make off-budget``).
    * - 34
      - The layout scripts were 1,260 lines against the first drawing's 1,168.
      - minor
      - The moved switches and the new capacitors are drawn with the shared helpers (capacitor, plate_tab,
-       mos_side), and the FX tracks and pfet switches are gone: 1,256 lines.
+       mos_side), and the FX tracks and pfet switches are gone: 1,256 lines. The power-down's second device
+       row in control.tcl brings them to 1,294.
      - signoff/pending (layout_script_lines), still open.
    * - 35
      - The NMOS array's sleep units lie a row apart, so in sleep M11 and each sink match across a row.
@@ -385,3 +389,28 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
        delay of each other, far under dV C / 135 nA (about 110 ns for 15 mV on VREF1's 1 pF, 210 ns for 2 mV on
        VREF2's 14.5 pF).
      - The excursion rows; the function bench drives MODE through a kit inverter with real edges.
+   * - 38
+     - K keeps a supply ramp's kick through power-down, so an enable bench that raises EN after the ramp is
+       started by C0's old charge, and MK1 and MK2 draw tens of microamps from whatever holds PG and PC high.
+     - serious
+     - MKO (1/0.15, gate OFF) holds K at VSS while EN is low, and C0's top plate sits on ON, which is at VSS then,
+       so a ramp with EN low leaves no charge on C0. The enable time is timed from EN's second rise, after the
+       core has run and MR has emptied K.
+     - Rows startup_en and startup_en_active; tests/faults/second_trigger_missing.patch (C0 back on VDD) leaves
+       the core off after EN's rise and fails startup_en.
+   * - 39
+     - An always-on inverter with a pfet_01v8 at 1/0.15 leaks 12 to 30 nA at ff, 70 C, so the two buffers alone
+       would miss the off current, and today's MODE buffer adds that much to the sleep current at 70 C.
+     - serious
+     - Every buffer pfet is 1/0.25 (0.6 pA off at ff, 70 C, 1.95 V) and every buffer nfet 0.5/0.5 or 0.42/4
+       (1.7 pA or less). The buffer devices sum to a few picoamps of the 138 pA that the whole cell draws with EN
+       low at ff_hot, 1.95 V (schematic).
+     - Row idd_off; runs/off_budget.txt lists each device's current with EN low at ff_hot.
+   * - 40
+     - The new port breaks every instance written for the five-port cell ("Too few parameters for subcircuit
+       type"), and the fault patches that the change touches would no longer apply.
+     - moderate
+     - The README and the datasheet give the port change. Every bench instantiates the six-port cell through
+       benches/harness.sp and ties EN high through a kit inverter, as MODE is driven. Every fault patch was checked
+       to apply to the new sources and to be caught by its row.
+     - ``signoff run`` (every bench and fault); tests/test_views.py holds the Verilog view's ports to the LEF's.

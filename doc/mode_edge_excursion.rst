@@ -156,7 +156,7 @@ Figures
 The function bench prints the largest departure of each output from its level before each MODE edge, and
 excursion_vref1_mv and excursion_vref2_mv, the worse of the two edges, are judged by rows mode_excursion_vref1
 (at most 15 mV) and mode_excursion_vref2 (at most 2 mV) at every corner and supply. On the extracted layout the
-worst are 7.7 mV on VREF1 (ff_hot, 1.95 V, back to sleep) and 1.75 mV on VREF2 (ff_hot, 1.5 V, back to sleep)
+worst are 7.75 mV on VREF1 (ff_hot, 1.95 V, back to sleep) and 1.73 mV on VREF2 (ff_hot, 1.5 V, back to sleep)
 (runs/corners.md, ``make record``), against 33 to 66 mV and 2 to 6.3 mV before the switches were moved. The stretch
 rows at 5 and 1 mV are not met. The schematic's figures are in runs/schematic.md.
 
@@ -164,6 +164,6 @@ A floating node's sleep level decides the next edge's charge. The follower and M
 stay there, so the figures do not depend on how long the sleep lasts: a 20 ms sleep gave the same figures as the
 bench's 4 ms at tt and ff_hot on the schematic (runs made while designing, not recorded).
 
-The bench's largest time step is 2 us. With it ten times finer (the function deck of signoff/wardref.toml's run at tt, 1.8 V on
+The bench's largest time step is 2 us. With it ten times finer, on the circuit before the power-down (the function deck of signoff/wardref.toml's run at tt, 1.8 V on
 the extracted layout, rerun by hand with ``tran 0.2u 12m 0 0.2u``, not kept) the figures moved from 5.36 to 5.36 mV
 (VREF1, edge to active), 1.47 to 1.40 mV (VREF2), 5.76 to 5.76 mV and 1.03 to 1.03 mV (back to sleep), within 5 %.

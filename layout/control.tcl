@@ -1,17 +1,29 @@
-# start-up and range switch from the left (name type w l drain gate source body), MODE entering at the right
-set ::wardref_control_devices {
-    MK1 nfet_01v8 1 1 PG K VSS VSS
-    MK2 nfet_01v8 1 1 PC K VSS VSS
-    MR nfet_01v8 4 1 K NG VSS VSS
-    MSH nfet_01v8 2 0.15 RS ACT RT VSS
-    MN2 nfet_01v8 0.5 0.15 ACT ACTB VSS VSS
-    MP2 pfet_01v8 1 0.15 ACT ACTB VDD VDD
-    MN1 nfet_01v8 0.5 0.15 ACTB MODE VSS VSS
-    MP1 pfet_01v8 1 0.15 ACTB MODE VDD VDD
+# Device rows from the bottom, each device from the left (name type w l drain gate source body) and each row's
+# tracks from the bottom up. MODE and EN enter at the right, and VDD and VSS shield the start-up nets from the
+# switched ones.
+set ::wardref_control_rows {
+    {
+        MN1E nfet_01v8 0.5 0.5 N1 ON VSS VSS
+        MN1 nfet_01v8 0.5 0.5 ACTB MODE N1 VSS
+        MP1 pfet_01v8 1 0.25 ACTB MODE VDD VDD
+        MP1E pfet_01v8 1 0.25 ACTB ON VDD VDD
+        MNE2 nfet_01v8 0.42 4 ON OFF VSS VSS
+        MPE2 pfet_01v8 1 0.25 ON OFF VDD VDD
+        MNE1 nfet_01v8 0.5 0.5 OFF EN VSS VSS
+        MPE1 pfet_01v8 1 0.25 OFF EN VDD VDD
+    } {N1 MODE EN OFF ON ACTB VDD VSS}
+    {
+        MK1 nfet_01v8 1 1 PG K VSS VSS
+        MK2 nfet_01v8 1 1 PC K VSS VSS
+        MR nfet_01v8 4 1 K NG VSS VSS
+        MKO nfet_01v8 1 0.15 K OFF VSS VSS
+        MNG nfet_01v8 1 1 NG OFF VSS VSS
+        MPU pfet_01v8 1 0.25 PG ON VDD VDD
+        MSH nfet_01v8 2 0.15 RS ACT RT VSS
+        MN2 nfet_01v8 0.5 0.5 ACT ACTB VSS VSS
+        MP2 pfet_01v8 1 0.25 ACT ACTB VDD VDD
+    } {K VSS PG PC NG RS RT VSS ACT ACTB OFF ON VDD}
 }
-
-# local tracks from the bottom up: VDD and VSS shield the start-up nets from the switched ones
-set ::wardref_control_tracks {K VSS PG PC NG RS RT VSS ACT ACTB VDD MODE}
 
 # A ringed mos with each terminal on a metal2 stub, source and drain above it (pushed apart for a short gate), gate
 # out to the right and body to the left. Returns its right end and the stubs.
@@ -52,49 +64,62 @@ proc small_mos {name type w l drain gate source body x y} {
 proc wardref_draw_control {} {
     set cell [open_cell wardref_control]
 
-    # device row
-    set stubs {}
-    set x 1.5
-    foreach {name type w l drain gate source body} $::wardref_control_devices {
-        lassign [small_mos $name $type $w $l $drain $gate $source $body $x 1.0] right found
-        lappend stubs {*}$found
-        set x [expr {$right + 1.6 + 1.2}]
-    }
-    set width [expr {$x - 1.0}]
-
-    # tracks over the span of their stubs, VSS across the cell and MODE on to the right edge
-    set span {}
-    foreach stub $stubs {dict lappend span [lindex $stub 0] [lindex $stub 1]}
-    dict for {net xs} $span {dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
-    set y 8.5
-    set track_y {}
-    foreach net $::wardref_control_tracks {
-        lassign [dict get $span $net] low high
-        set low [expr {$net eq "VSS" ? 0.5 : $low - 0.4}]
-        set high [expr {$net eq "VSS" ? $width - 0.5 : ($net eq "MODE" ? $width : $high + 0.4)}]
-        rect metal3 $low $y $high [expr {$y + 0.4}]
-        dict lappend track_y $net [expr {$y + 0.2}]
-        set y [expr {$y + 1.0}]
-    }
-    set height [expr {$y + 1.0}]
-
-    # stubs up to their tracks, the bottom track of a net where it has two
-    foreach stub $stubs {
-        lassign $stub net stub_x stub_y
-        set ty [lindex [dict get $track_y $net] 0]
-        riser $stub_x $stub_y [expr {$ty + 0.2}] 0.26 metal2
-        via 2 $stub_x $ty
+    # a net of both bands joins them in a column of its own at the left end, which carries its pin
+    set columns {}
+    foreach net [lindex $::wardref_control_rows 1] {
+        if {$net ni [lindex $::wardref_control_rows end]} continue
+        dict set columns $net [expr {0.6 + 0.8 * [dict size $columns]}]
     }
 
-    # labels, and pins on the top edge over each net's rightmost stub, where no other stub is in the way
-    dict for {net ys} $track_y {
-        lassign [dict get $span $net] x px
-        tag $net metal3 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.1}] [expr {[lindex $ys 0] + 0.2}]
-        if {$net ne "MODE"} {
-            foreach level $ys {via 2 $px $level}
-            edge_pin $cell $net $px [lindex $ys 0] $height
+    # device rows right of the columns, each under its own tracks
+    lassign {{} {} 1.0 0} rows bands y width
+    foreach {devices tracks} $::wardref_control_rows {
+        set stubs {}
+        set x [expr {1.2 + 0.8 * [dict size $columns]}]
+        foreach {name type w l drain gate source body} $devices {
+            lassign [small_mos $name $type $w $l $drain $gate $source $body $x $y] right found
+            lappend stubs {*}$found
+            set x [expr {$right + 1.6}]
+        }
+        set width [expr {max($width, $x - 0.6)}]
+        set y [expr {[tcl::mathfunc::max {*}[lmap stub $stubs {lindex $stub 2}]] + 1.2}]
+        set heights {}
+        foreach net $tracks {
+            dict lappend heights $net $y
+            set y [expr {$y + 1.0}]
+        }
+        lappend rows $stubs
+        lappend bands $heights
+    }
+    set height $y
+
+    # columns and their pins
+    dict for {net x} $columns {
+        set ys [concat {*}[lmap heights $bands {dict get $heights $net}]]
+        foreach level $ys {via 2 $x $level}
+        edge_pin $cell $net $x [lindex $ys 0] $height
+    }
+
+    # Tracks over the span of their stubs and columns, VSS across the cell and MODE and EN on to the right edge,
+    # each stub up to its net's bottom track in its own band, and the top band's other pins over their rightmost stub
+    foreach stubs $rows heights $bands {
+        set span $columns
+        foreach stub $stubs {dict lappend span [lindex $stub 0] [lindex $stub 1]}
+        dict for {net ys} $heights {
+            lassign [lmap end {min max} {tcl::mathfunc::$end {*}[dict get $span $net]}] first last
+            set low [expr {$net eq "VSS" ? 0.5 : $first - 0.4}]
+            set high [expr {$net eq "VSS" ? $width - 0.5 : ($net in {MODE EN} ? $width : $last + 0.4)}]
+            foreach level $ys {rect metal3 $low [expr {$level - 0.2}] $high [expr {$level + 0.2}]}
+            tag $net metal3 $low [expr {[lindex $ys 0] - 0.2}] [expr {$low + 0.4}] [expr {[lindex $ys 0] + 0.2}]
+            if {![dict exists [lindex $bands 0] $net]} {edge_pin $cell $net $last [lindex $ys 0] $height}
+        }
+        foreach stub $stubs {
+            lassign $stub net stub_x stub_y
+            set level [lindex [dict get $heights $net] 0]
+            riser $stub_x $stub_y [expr {$level + 0.2}] 0.26 metal2
+            via 2 $stub_x $level
         }
     }
     set ::wardref_size($cell) [list $width $height]
-    set ::wardref_mode_y [lindex [dict get $track_y MODE] 0]
+    set ::wardref_input_y [dict filter [lindex $bands 0] key MODE EN]
 }

@@ -136,11 +136,21 @@ proc wardref_draw_pair {index} {
         via 1 $strip_x $track_y
         dict lappend points [list $net $track_y] $strip_x
     }
-    foreach device [list $switch $follower_switch] {
-        set act_x [lindex [dict get $device centres] 0 0]
-        set act_y [expr {([lindex [dict get $device bar] 0] + [lindex [dict get $device bar] 1]) / 2.0 - 0.045}]
-        via 1 $act_x $act_y
-        edge_pin $cell ACT $act_x $act_y 0
+
+    # Power-down pulls, gates down to OFF pins: MDO right of SD, its source on the next unit's VSS strip and its drain
+    # on SD's by metal2, and MVO right of the VREF column, gate contact above so that its source reaches the tap
+    set dn_pull [mos_side MDO nfet_01v8 1 1 [expr {$diode_drain + 0.545}] [expr {$switch_y - 0.44}] low]
+    set vref_pull [mos_side MVO nfet_01v8 1 1 [expr {$vref_x - 0.145}] [expr {$switch_y - 0.13}] high]
+    set pull_dn [lindex [dict get $dn_pull strips] 1]
+    foreach x [list $switch_dn $pull_dn] {via 1 $x [expr {$switch_y + 0.33}]}
+    track [expr {$switch_y + 0.33}] [list $switch_dn $pull_dn] 0.32
+    via 1 $vref_x [expr {$switch_y + 0.5}]
+    strip_to [lindex [dict get $vref_pull strips] 1] [dict get $vref_pull diff] $bottom_tap_y
+    foreach device [list $switch $follower_switch $dn_pull $vref_pull] net {ACT ACT OFF OFF} {
+        set pin_x [lindex [dict get $device centres] 0 0]
+        set pin_y [expr {([lindex [dict get $device bar] 0] + [lindex [dict get $device bar] 1]) / 2.0 - 0.045}]
+        via 1 $pin_x $pin_y
+        edge_pin $cell $net $pin_x $pin_y 0
     }
 
     # Every VSS track runs into the VSS column, and the one above VREF follows VREF out to keep FS off VREF where

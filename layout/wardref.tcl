@@ -12,7 +12,7 @@ foreach {part calls} {draw {} pmos {wardref_draw_pmos} pairs {{wardref_draw_pair
 # and their gap under the PMOS NG and PC risers and over the NMOS NG and PG pins.
 set width 128.8
 set rows {
-    {{wardref_r1 xr1 16.0} {wardref_control xcontrol 87.31}}
+    {{wardref_r1 xr1 16.0} {wardref_control xcontrol 87.805}}
     {{wardref_nmos xnmos 0}}
     {{wardref_pair1 xpair1 15.055} {wardref_pair2 xpair2 58.785}}
     {{wardref_pmos xpmos 3.2}}
@@ -20,8 +20,8 @@ set rows {
 
 # the channel above each row but the top one, tracks from the bottom up
 set channels {
-    {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB K}
-    {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS}
+    {VSS RS VSS RT VSS PG PC NG VSS VDD ACT ACTB OFF ON K}
+    {VSS VREF1 VSS ACT VSS NG PG PC VSS VREF2 VSS OFF}
     {VSS ACT VSS NG PC PG VSS xvg1_DN VSS xvg2_DN VSS VDD ACTB VDD}
 }
 set pitch 0.8
@@ -29,7 +29,8 @@ set pitch 0.8
 # metal2 risers between channels (net, x, lower, upper), supplies between the quiet and the switched nets
 set risers {
     VSS 0.8 1 2  ACT 4.365 1 2  NG 54.5 1 2  PC 55.4 1 2  PG 57.5 1 2
-    VSS 121.6 0 2  PG 122.4 0 1  PC 123.2 0 1  NG 124.0 0 1  VDD 125.14 0 2  ACT 125.8 0 1  ACTB 126.43 0 2
+    VSS 121.6 0 2  PG 122.4 0 1  PC 123.2 0 1  NG 124.0 0 1
+    VDD 125.14 0 2  ACT 125.8 0 1  ACTB 126.43 0 2  OFF 126.97 0 1
 }
 
 load wardref
@@ -143,14 +144,14 @@ foreach column {0 1 2} {
 }
 plate_tab 1 VREF2 metal4 [expr {$cf_x + 14.5}] $strap [expr {$cf_x + 3 * $cf_w + 1.9}] $strap
 
-# C0 at the top right, bottom plate (K) by a metal3 tab and top plate (VDD) by a metal4 tab to their risers
+# C0 at the top right, bottom plate (K) by a metal3 tab and top plate (ON) by a metal4 tab to their risers
 set c0_x 101.0
 set c0_y [expr {$height - 25.0}]
 set c0_tab [expr {$c0_y + 22.2}]
 capacitor XC0 20 $c0_x $c0_y
-plate_tab 0 K metal3 [expr {$c0_x + 21.5}] [expr {$c0_y + 2.5}] 128.0 [expr {$c0_y + 2.5}]
+plate_tab 0 K metal3 [expr {$c0_x + 21.5}] [expr {$c0_y + 2.5}] 128.05 [expr {$c0_y + 2.5}]
 rect metal4 [expr {$c0_x + 5.0}] [expr {$c0_y + 19.0}] [expr {$c0_x + 6.0}] $c0_tab
-plate_tab 2 VDD metal4 [expr {$c0_x + 5.5}] $c0_tab 127.2 $c0_tab
+plate_tab 0 ON metal4 [expr {$c0_x + 5.5}] $c0_tab 127.51 $c0_tab
 
 # Cr, the seventh Cf unit and CNG over the NMOS array from its left end, each bottom plate (VSS) by a metal3 tab
 # and top plate by a metal4 tab up into channel 1, where VREF1, NG and VREF2 lie between VSS tracks
@@ -164,9 +165,9 @@ foreach {name size net} {XCR1 22 VREF1 XCF7 30 VREF2 XCNG 20 NG XCF8 30 VREF2} {
     set x [expr {$x + $size + $cf_w - 30}]
 }
 
-# CX over channel 0 between the control block's RS and ACT pins, top plate (PG) by a metal4 tab down to the PG
+# CX over channel 0 between the control block's PC and K pins, top plate (PG) by a metal4 tab down to the PG
 # track and bottom plate (ACTB) by a metal3 tab out to the ACTB track
-lassign [list 110.0 [lindex [tracks 0 PG] 0] [lindex [tracks 0 ACTB] 0]] cx_x pg_y actb_y
+lassign [list 101.0 [lindex [tracks 0 PG] 0] [lindex [tracks 0 ACTB] 0]] cx_x pg_y actb_y
 set cx_y [expr {$pg_y + 1.6}]
 capacitor XCX 3 $cx_x $cx_y
 plate_tab 0 PG metal4 [expr {$cx_x + 1.7}] [expr {$cx_y + 1.5}] [expr {$cx_x + 1.7}] $pg_y
@@ -198,8 +199,10 @@ foreach {net channel index x} [list VREF1 1 0 0 VSS 1 0 0 VREF2 1 0 [expr {$widt
     set y [lindex [tracks $channel $net] $index]
     tag $net metal1 $x [expr {$y - 0.2}] [expr {$x + 0.4}] [expr {$y + 0.2}] 1
 }
-set mode_y [expr {[lindex $row_y 0] + $::wardref_mode_y}]
-tag MODE metal3 [expr {$width - 0.4}] [expr {$mode_y - 0.2}] $width [expr {$mode_y + 0.2}] 1
+foreach net {MODE EN} {
+    set y [expr {[lindex $row_y 0] + [dict get $::wardref_input_y $net]}]
+    tag $net metal3 [expr {$width - 0.4}] [expr {$y - 0.2}] $width [expr {$y + 0.2}] 1
+}
 
 # the nets that benches reach, labelled on their tracks
 foreach {channel net} {1 PG 1 PC 1 NG 0 RS 2 xvg1_DN 2 xvg2_DN} {

@@ -1,13 +1,13 @@
 * wardref top level
 
-.subckt wardref VDD VSS MODE VREF1 VREF2
+.subckt wardref VDD VSS EN MODE VREF1 VREF2
 
 * blocks
-xstartup VDD VSS PG PC NG wardref_startup
+xstartup VDD VSS PG PC NG ON OFF wardref_startup
 xcore VDD VSS PG PC NG RS RT ACT ACTB wardref_core
-xvg1 VDD VSS PG PC NG ACT ACTB VREF1 wardref_vgen
-xvg2 VDD VSS PG PC NG ACT ACTB VREF2 wardref_vgen
-xrange VDD VSS MODE ACT ACTB RS RT wardref_range
+xvg1 VDD VSS PG PC NG ACT ACTB OFF VREF1 wardref_vgen
+xvg2 VDD VSS PG PC NG ACT ACTB OFF VREF2 wardref_vgen
+xrange VDD VSS EN MODE ON OFF ACT ACTB RS RT wardref_range
 
 * ADC reference filter, eight 30 um squares (the generator's largest) for about 14.5 pF; the two beyond the first
 * six divide the comparator's kick through NG and the core's share at a MODE edge

@@ -96,3 +96,58 @@ def test_kickback_of_dead_outputs_gives_no_figure(tmp_path, capsys):
 def test_kickback_without_its_raw_file_fails(tmp_path):
     with pytest.raises(Exception):
         post.kickback(tmp_path)
+
+
+ENABLE_EDGES = {"v(fall_sleep)": 4e-3, "v(fall_active)": 8e-3, "v(rise_sleep)": 5e-3, "v(rise_active)": 9e-3,
+                "v(rise_pulse)": 11.002e-3, "v(end_sleep)": 7e-3, "v(end_active)": 11e-3}
+
+
+def enable_raw(folder, rise, fall=5e-6, restart=True, ramp_leak=0.0):
+    """EN high from 2 ms, low 4 to 5 ms and 8 to 9 ms, and for 2 us at 11 ms; each enable rises with time
+    constant rise, each fall decays with time constant fall."""
+    time = np.arange(0, 13e-3 + 1e-9, 1e-6)
+    level = np.full(time.size, ramp_leak)
+    spans = ((2e-3, 4e-3), (5e-3, 8e-3), (9e-3, 11e-3), (11.002e-3, 14e-3))
+    for index, (on, off) in enumerate(spans):
+        live = (time >= on) & (time < off)
+        if restart or index == 0:
+            level[live] = 0.13 * (1 - np.exp(-(time[live] - on) / rise))
+        after = (time >= off) & (time < (spans[index + 1][0] if index + 1 < len(spans) else 1))
+        held = 0.13 * (1 - np.exp(-(off - on) / rise)) if restart or index == 0 else 0.0
+        level[after] = held * np.exp(-(time[after] - off) / fall)
+    names = ["time", "v(vref1)", "v(vref2)", *ENABLE_EDGES]
+    rows = [(t, v, v, *ENABLE_EDGES.values()) for t, v in zip(time, level)]
+    return binary_raw(folder / "enable.raw", names, rows)
+
+
+def figures_of(capsys):
+    printed = capsys.readouterr().out.strip().split("\n")
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed if " = " in line}
+
+
+def test_enable_times_and_the_held_outputs(tmp_path, capsys):
+    enable_raw(tmp_path, 50e-6)
+    post.enable(tmp_path)
+    figures = figures_of(capsys)
+    for name in ("startup_en_ms", "startup_en_active_ms", "startup_en_pulse_ms"):
+        assert figures[name] == pytest.approx(0.05 * np.log(100), abs=0.005)
+    assert figures["off_vref_mv"] < 1e-3
+
+
+def test_outputs_left_up_in_power_down_are_seen(tmp_path, capsys):
+    enable_raw(tmp_path, 50e-6, fall=200e-6)
+    post.enable(tmp_path)
+    assert figures_of(capsys)["off_vref_mv"] == pytest.approx(130 * np.exp(-0.5), rel=0.02)
+
+
+def test_a_start_on_the_ramp_with_en_low_is_seen(tmp_path, capsys):
+    enable_raw(tmp_path, 50e-6, ramp_leak=0.05)
+    post.enable(tmp_path)
+    assert figures_of(capsys)["off_vref_mv"] >= 50
+
+
+def test_a_core_that_stays_off_gives_no_enable_time(tmp_path, capsys):
+    enable_raw(tmp_path, 50e-6, restart=False)
+    post.enable(tmp_path)
+    figures = figures_of(capsys)
+    assert "startup_en_ms" not in figures and "startup_en_active_ms" not in figures

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import psrr_at_db, settling_time, spot_noise
+from .off_budget import report as off_budget
 from .raw import RawError, read_raw
 
 OUTPUTS = ("vref1", "vref2")
@@ -123,7 +124,41 @@ def kickback(folder, start=1.5e-3, stop=1.6e-3, period=10e-6):
     _say("kickback_db", 20 * np.log10(kick["vref2"] / kick["vref1"]))
 
 
-BENCHES = {"function": function, "startup": startup, "psrr": psrr, "noise": noise, "kickback": kickback}
+def enable(folder, hold=100e-6):
+    """Both outputs 100 us after each EN fall, the ramp with EN low, and the time from each EN rise to 1 %."""
+    edges = ("fall_sleep", "fall_active", "rise_sleep", "rise_active", "rise_pulse", "end_sleep", "end_active")
+    wave = read_raw(folder / "enable.raw", ["time", *(f"v({name})" for name in (*OUTPUTS, *edges))])
+    time = wave["time"]
+    at = {name: float(wave[f"v({name})"][-1]) for name in edges}
+
+    # a defined output in power-down: each output 100 us after either EN fall, and its highest on the supply ramp
+    # with EN low, before EN first rises
+    ramp = time < at["fall_sleep"] / 2
+    off = 0.0
+    for name in OUTPUTS:
+        voltage = wave[f"v({name})"]
+        held = np.interp([at["fall_sleep"] + hold, at["fall_active"] + hold], time, voltage)
+        off = max(off, *np.abs(held), float(np.max(np.abs(voltage[ramp]))))
+    _say("off_vref_mv", off * 1e3)
+
+    # each enable, timed from EN's rise to both outputs within 1 % of their level at the end of that wait; a
+    # core left at zero current sits still, so an end outside the live range gives no figure
+    for figure, start, stop in (("startup_en_ms", at["rise_sleep"], at["end_sleep"]),
+                                ("startup_en_active_ms", at["rise_active"], at["end_active"]),
+                                ("startup_en_pulse_ms", at["rise_pulse"], time[-1])):
+        stop -= 10e-6
+        window = time <= stop
+        finals = [float(np.interp(stop, time, wave[f"v({name})"])) for name in OUTPUTS]
+        if not all(LIVE[0] < final < LIVE[1] for final in finals):
+            print(f"outputs dead at the end of the wait, no {figure} figure")
+            continue
+        seconds = max(settling_time(time[window], wave[f"v({name})"][window], start, final=final)
+                      for name, final in zip(OUTPUTS, finals))
+        _say(figure, seconds * 1e3)
+
+
+BENCHES = {"function": function, "startup": startup, "psrr": psrr, "noise": noise, "kickback": kickback,
+           "enable": enable, "off_budget": off_budget}
 
 
 def main(argv=None):

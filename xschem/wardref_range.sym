@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 160 -60 160 -60 -10 {}
+P 4 5 -60 -10 60 -10 60 220 -60 220 -60 -10 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
-T {@name} -55 165 0 0 0.25 0.25 {}
+T {@name} -55 225 0 0 0.25 0.25 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -55 4 0 0 0.2 0.2 {}
@@ -17,17 +17,26 @@ L 4 -80 30 -60 30 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
 T {VSS} -55 24 0 0 0.2 0.2 {}
 L 4 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=MODE dir=in}
-T {MODE} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=EN dir=in}
+T {EN} -55 44 0 0 0.2 0.2 {}
 L 4 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=ACT dir=out}
-T {ACT} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=MODE dir=in}
+T {MODE} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=ACTB dir=out}
-T {ACTB} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=ON dir=out}
+T {ON} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=RS dir=inout}
-T {RS} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=OFF dir=out}
+T {OFF} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=RT dir=inout}
-T {RT} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=ACT dir=out}
+T {ACT} -55 124 0 0 0.2 0.2 {}
+L 4 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=ACTB dir=out}
+T {ACTB} -55 144 0 0 0.2 0.2 {}
+L 4 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=RS dir=inout}
+T {RS} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=RT dir=inout}
+T {RT} -55 184 0 0 0.2 0.2 {}

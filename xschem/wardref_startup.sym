@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 120 -60 120 -60 -10 {}
+P 4 5 -60 -10 60 -10 60 160 -60 160 -60 -10 {}
 T {@symname} -55 -30 0 0 0.25 0.25 {}
-T {@name} -55 125 0 0 0.25 0.25 {}
+T {@name} -55 165 0 0 0.25 0.25 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -55 4 0 0 0.2 0.2 {}
@@ -25,3 +25,9 @@ T {PC} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=NG dir=in}
 T {NG} -55 84 0 0 0.2 0.2 {}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=ON dir=in}
+T {ON} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=OFF dir=in}
+T {OFF} -55 124 0 0 0.2 0.2 {}

@@ -30,6 +30,7 @@ C {devices/ipin.sym} -500 -470 0 0 {name=p4 lab=PC}
 C {devices/ipin.sym} -500 -440 0 0 {name=p5 lab=NG}
 C {devices/ipin.sym} -500 -410 0 0 {name=p6 lab=ACT}
 C {devices/ipin.sym} -500 -380 0 0 {name=p7 lab=ACTB}
+C {devices/ipin.sym} -500 -320 0 0 {name=p9 lab=OFF}
 C {devices/opin.sym} -500 -350 0 0 {name=p8 lab=VREF}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPD
 W=2
@@ -265,3 +266,16 @@ C {devices/lab_pin.sym} 620 220 0 1 {name=l49 lab=VREF}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l50 lab=ACT}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l51 lab=SX}
 C {devices/lab_pin.sym} 620 250 0 1 {name=l52 lab=VSS}
+T {power-down: DN and VREF to VSS, so the follower is off and the output is defined} -60 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MDO L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l53 lab=DN}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l54 lab=OFF}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l56 lab=VSS}
+T {1/1: under 1 pA at ff, 70 C with EN high, against D's 15 nA} 40 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 550 0 0 {name=MVO L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 520 0 1 {name=l57 lab=VREF}
+C {devices/lab_pin.sym} 280 550 0 0 {name=l58 lab=OFF}
+C {devices/lab_pin.sym} 320 580 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 320 550 0 1 {name=l60 lab=VSS}
+T {1/1: a few kohm empties 14.5 pF in well under 100 us; 0.6 pA off at 0.13 V} 340 570 0 0 0.2 0.2 {}
