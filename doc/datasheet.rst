@@ -193,8 +193,8 @@ shows tt and the other corners, each at its own supply (ss_cold 1.5 V, ff_hot 1.
 On the nominal circuit the outputs differ between the ranges by at most 0.211 mV (row range_step_nominal,
 extracted, runs/corners.md). Mismatch gives each part its own difference, because the sleep range runs on one unit
 of each device and the active range on ten, so a part's outputs do not stay within that figure. Over 300 samples
-at tt the active range's output less the sleep range's has a sigma of 2.51 mV for VREF1 and 2.82 mV for VREF2,
-and 7.7 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv), about as wide as the sleep
+at tt the active range's output less the sleep range's has a sigma of 2.62 mV for VREF1 and 2.76 mV for VREF2,
+and 9.3 mV at most (``make montecarlo``, extracted, runs/montecarlo_samples.csv), about as wide as the sleep
 range's own spread.
 
 .. image:: datasheet_mismatch.png

@@ -80,33 +80,33 @@ sum on each live node is what that node must absorb. Sums from runs/charge_schem
      - ss_cold
      - ff_hot
    * - VREF1
-     - -1.95 / -1.34
-     - -1.57 / -0.75
-     - -2.37 / -1.68
+     - -1.88 / -1.51
+     - -1.35 / -0.86
+     - -2.21 / -1.88
    * - VREF2
-     - -3.02 / -1.60
-     - -2.76 / -0.88
-     - -3.63 / -2.05
+     - -2.94 / -1.82
+     - -2.54 / -1.02
+     - -3.46 / -2.32
    * - DN (each generator)
-     - 10.2 / 0.4
-     - 8.9 / 0.3
-     - 11.7 / 0.4
+     - 10.4 / 0.5
+     - 9.0 / 0.4
+     - 12.1 / 0.5
    * - PG
      - -151 / -64
      - -140 / -56
-     - -166 / -81
+     - -167 / -82
    * - NG
-     - 69.4 / 0.7
-     - 64.7 / 0.4
-     - 74.7 / 0.8
+     - 69.5 / 0.8
+     - 64.7 / 0.5
+     - 75.0 / 0.9
    * - PC
-     - 28.4 / 2.8
-     - 26.1 / 1.4
-     - 31.7 / 2.7
+     - 28.8 / 2.9
+     - 26.1 / 1.3
+     - 32.2 / 3.6
    * - RS
-     - 11.9 / -1.5
-     - 11.5 / -1.1
-     - 13.2 / -1.8
+     - 11.8 / -1.7
+     - 11.5 / -1.3
+     - 13.1 / -2.0
 
 The schematic run carries only the estimated wire loads of the top-level nets. The drawn wire on each switched net,
 read from the extracted netlist of ``make record``'s function run at tt with ``python3 -m wardref.charge wires``,

@@ -58,7 +58,7 @@ current (1.8 V, 27 C) and the typical-corner rows (function_tt, mismatch). Rows 
 | Core loop gain, peak (dB) | at most -6 | -9.5 | ff_hot 1.5 V, sleep | -9.5 | met |
 | Box drift, 0 to 70 C, judged (ppm/C) | at most 250 (stretch 120) | 110 | ss_cold_low_rc 1.95 V | 110 | met |
 | Mismatch sigma/mean, 30 samples | at most 0.03 | 0.021 (VREF1), 0.020 (VREF2) | tt, sleep | 0.022, 0.023 | met |
-| Mismatch sigma/mean, 300 samples | at most 0.03 | MC_VREF1 (VREF1), MC_VREF2 (VREF2) | tt, sleep | | met |
+| Mismatch sigma/mean, 300 samples | at most 0.03 | 0.022 (VREF1), 0.023 (VREF2) | tt, sleep | | met |
 | PSRR at 100 Hz (dB) | at least 30 (stretch 40) | 43.2 | ff_hot 1.5 V, active | 43.2 | met |
 | Spot noise at 1 kHz, active, with R1 (nV/rtHz) | at most 400 | 200 | ff_hot 1.5 V | 200 | met |
 | Supply current, sleep, 1.8 V 27 C (nA) | at most 180 | 129 | ss_cold_low_rc | 129 | met |
@@ -74,7 +74,7 @@ current (1.8 V, 27 C) and the typical-corner rows (function_tt, mismatch). Rows 
 | Model's box drift less the transistors' (ppm/C) | at most 10, own row | 4.97 | ss_cold_low_rc 1.5 V, active | 5.53 | met |
 
 The 300-sample lines are runs/montecarlo_tt.txt (`make montecarlo`, extracted). Over those samples the active
-range's output less the sleep range's has a sigma of 2.51 mV (VREF1) and 2.82 mV (VREF2) and reaches 7.7 mV, so
+range's output less the sleep range's has a sigma of 2.62 mV (VREF1) and 2.76 mV (VREF2) and reaches 9.3 mV, so
 only the nominal circuit keeps its outputs within the own row's 1 mV across a range change; a part's outputs step
 by about as much as their spread in the sleep range, where only the unit devices conduct. Every bench also ran
 once at the other crossings of the ranges, ff at 70 C and 1.5 V and each extreme with its passives reversed, on the
