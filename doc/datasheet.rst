@@ -132,8 +132,8 @@ EN with the supply steady lifts ON within tens of nanoseconds, which kicks K to 
 again. OFF falls before ON rises, so K is released before it is kicked. ON falls slowly (its nfet is 0.42/4), so at
 EN's fall C0 pulls K only millivolts below VSS through MKO.
 
-With EN low the cell draws at most 126 pA (ff_hot at 1.95 V), 24 pA at tt and 19 pA at ss_cold (enable bench,
-extracted, runs/corners.md), after a supply ramp with EN low and 0.5 to 1 ms after EN falls in either range. The
+With EN low the cell draws at most 126 pA at ff_hot (1.95 V), 25 pA at tt, 20 pA at ss_cold and 19 pA at
+ss_cold_low_rc, each the largest over the three supplies (enable bench, extracted, runs/corners.md), after a supply ramp with EN low and 0.5 to 1 ms after EN falls in either range. The
 bench measures it with gmin at 1e-15 S and checks that 1e-16 S moves it by under 5 %. Both outputs are within
 1.3 mV of VSS 100 us after EN falls and stay there through a supply ramp with EN low. After 1 ms low, both outputs
 are within 1 % of their final values at most 100 us after EN rises in the sleep range (ss_cold at 1.5 V) and 11 us
