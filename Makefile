@@ -116,7 +116,11 @@ record: netlists layout
 	  cat build/signoff/wardref/spec/table.md; echo; echo "Each value behind the rows:"; echo; \
 	  $(VALUES) build/signoff/wardref/spec/values.csv; echo; echo "The function bench's own figures, by corner:"; \
 	  for log in build/signoff/wardref/spec/function/*/post.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
-	    echo; sed 's/^/    /' $$log; done; echo; echo "The model bench's own figures, by corner and range:"; \
+	    echo; sed 's/^/    /' $$log; done; echo; echo "The enable bench's own measures (K, and the supply current on the ramp"; \
+	  echo "with EN low at ngspice's own gmin, at 1e-15 S and at 1e-16 S, and the outputs' peaks after EN's second rise), by corner:"; \
+	  for log in build/signoff/wardref/spec/enable/*/run.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
+	    echo; grep -E '^(gmin_ramp|k_low|k_kick|peak_vref1|peak_vref2|off_ramp|off_sleep|off_active|low_ramp) ' $$log | sed 's/^/    /'; done; \
+	  echo; echo "The model bench's own figures, by corner and range:"; \
 	  for log in build/signoff/wardref/spec/model/*/command.log; do echo; echo "$$(basename $$(dirname $$log)):"; \
 	    echo; grep -E '^[a-z0-9_]+ = ' $$log | grep -v '^op_' | sed 's/^/    /'; done; echo; \
 	  echo "The planted faults, each with the row that caught it:"; echo; \

@@ -13,7 +13,9 @@ ven en_src 0 pwl(0 {vdd} 2m {vdd} 2.000001m 0 4m 0 4.000001m {vdd} 5m {vdd} 5.00
 * MODE: sleep until 7 ms, active from then on
 vmode mode_src 0 pwl(0 {vdd} 7m {vdd} 7.000001m 0)
 
-* the edges for the post: EN's falls, EN's rises after each 1 ms low, the pulse's rise, and the end of each wait
+* the edges for the post: EN's first rise, its falls, its rises after each 1 ms low, the pulse's rise, and the end
+* of each wait
+vrise_first rise_first 0 2m
 vfall_sleep fall_sleep 0 4m
 vfall_active fall_active 0 8m
 vrise_sleep rise_sleep 0 5m
@@ -27,11 +29,12 @@ vend_active end_active 0 11m
 * (DX, a few femtofarads) ring to tens of volts at EN's rise and kick the diode lines (doc/enable_floating_node.rst)
 option method=gear
 tran 1u 13m uic
-meas tran ramp_vref1 max v(vref1) from=0 to=1.99m
-meas tran ramp_vref2 max v(vref2) from=0 to=1.99m
 meas tran gmin_ramp avg i(vsup) from=1.5m to=1.99m
-echo "ramp with EN low: vref1 at most $&ramp_vref1 V, vref2 at most $&ramp_vref2 V"
-write enable.raw v(vref1) v(vref2) i(vsup) v(en) v(xdut.xstartup.k) v(fall_sleep) v(fall_active) v(rise_sleep) v(rise_active) v(rise_pulse) v(end_sleep) v(end_active)
+meas tran k_low min v(xdut.xstartup.k) from=2m to=13m
+meas tran k_kick max v(xdut.xstartup.k) from=5m to=5.01m
+meas tran peak_vref1 max v(vref1) from=5m to=5.1m
+meas tran peak_vref2 max v(vref2) from=5m to=5.1m
+write enable.raw v(vref1) v(vref2) v(en) v(rise_first) v(fall_sleep) v(fall_active) v(rise_sleep) v(rise_active) v(rise_pulse) v(end_sleep) v(end_active)
 
 * the off current is picoamps, and gmin beside every junction adds picoamps of its own: the same run at 1e-15 S,
 * and the ramp once more at 1e-16 S, give the figure only if the two agree

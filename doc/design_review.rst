@@ -402,9 +402,9 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
      - An always-on inverter with a pfet_01v8 at 1/0.15 leaks 12 to 30 nA at ff, 70 C, so the two buffers alone
        would miss the off current, and today's MODE buffer adds that much to the sleep current at 70 C.
      - serious
-     - Every buffer pfet is 1/0.25 (0.6 pA off at ff, 70 C, 1.95 V) and every buffer nfet 0.5/0.5 or 0.42/4
-       (1.7 pA or less). The buffer devices sum to a few picoamps of the 138 pA that the whole cell draws with EN
-       low at ff_hot, 1.95 V (schematic).
+     - Every buffer pfet is 1/0.25 and every buffer nfet 0.5/0.5 or 0.42/4. With EN low at ff_hot and 1.95 V each
+       buffer device carries 0.5 to 1.9 pA, under 8 pA together, of the 138 pA that the whole cell draws
+       (schematic, runs/off_budget.txt).
      - Row idd_off; runs/off_budget.txt lists each device's current with EN low at ff_hot.
    * - 40
      - The new port breaks every instance written for the five-port cell ("Too few parameters for subcircuit

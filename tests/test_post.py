@@ -98,7 +98,7 @@ def test_kickback_without_its_raw_file_fails(tmp_path):
         post.kickback(tmp_path)
 
 
-ENABLE_EDGES = {"v(fall_sleep)": 4e-3, "v(fall_active)": 8e-3, "v(rise_sleep)": 5e-3, "v(rise_active)": 9e-3,
+ENABLE_EDGES = {"v(rise_first)": 2e-3, "v(fall_sleep)": 4e-3, "v(fall_active)": 8e-3, "v(rise_sleep)": 5e-3, "v(rise_active)": 9e-3,
                 "v(rise_pulse)": 11.002e-3, "v(end_sleep)": 7e-3, "v(end_active)": 11e-3}
 
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from wardref.netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 LEF = ROOT / "build/layout/wardref.lef"
 VERILOG = ROOT / "verilog/wardref.v"
@@ -68,12 +70,8 @@ def verilog_ports(text, defines=()):
     return ports
 
 
-def joined_lines(text):
-    return re.sub(r"\n\+", " ", text).splitlines()
-
-
 def subckt(text, name):
-    lines = joined_lines(text)
+    lines = logical_lines(text)
     for start, line in enumerate(lines):
         words = line.split()
         if words[:2] == [".subckt", name]:
@@ -137,12 +135,12 @@ def instance_netlist(tmp_path_factory):
 
 def test_instance_pins_are_in_the_subckt_order(instance_netlist):
     ports, _ = subckt(_read(SPICE), "wardref")
-    [line] = [line for line in joined_lines(instance_netlist) if line.lower().startswith("xref ")]
+    [line] = [line for line in logical_lines(instance_netlist) if line.lower().startswith("xref ")]
     assert line.split()[1:] == [INSTANCE_NETS[port] for port in ports] + ["wardref"]
 
 
 def test_netlist_includes_the_whole_definition(instance_netlist):
-    includes = [line.split(None, 1)[1].strip().strip('"') for line in joined_lines(instance_netlist)
+    includes = [line.split(None, 1)[1].strip().strip('"') for line in logical_lines(instance_netlist)
                 if line.lower().startswith(".include ")]
     assert len(includes) == 1
     included = _read(Path(includes[0]))
@@ -150,8 +148,8 @@ def test_netlist_includes_the_whole_definition(instance_netlist):
     ports, definition = subckt(included, "wardref")
     assert (ports, definition) == subckt(_read(SPICE), "wardref")
 
-    defined = {line.split()[1] for line in joined_lines(included) if line.lower().startswith(".subckt ")}
-    for line in joined_lines(included):
+    defined = {line.split()[1] for line in logical_lines(included) if line.lower().startswith(".subckt ")}
+    for line in logical_lines(included):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue

@@ -126,14 +126,15 @@ def kickback(folder, start=1.5e-3, stop=1.6e-3, period=10e-6):
 
 def enable(folder, hold=100e-6):
     """Both outputs 100 us after each EN fall, the ramp with EN low, and the time from each EN rise to 1 %."""
-    edges = ("fall_sleep", "fall_active", "rise_sleep", "rise_active", "rise_pulse", "end_sleep", "end_active")
+    edges = ("rise_first", "fall_sleep", "fall_active", "rise_sleep", "rise_active", "rise_pulse", "end_sleep",
+             "end_active")
     wave = read_raw(folder / "enable.raw", ["time", *(f"v({name})" for name in (*OUTPUTS, *edges))])
     time = wave["time"]
     at = {name: float(wave[f"v({name})"][-1]) for name in edges}
 
     # a defined output in power-down: each output 100 us after either EN fall, and its highest on the supply ramp
     # with EN low, before EN first rises
-    ramp = time < at["fall_sleep"] / 2
+    ramp = time < at["rise_first"]
     off = 0.0
     for name in OUTPUTS:
         voltage = wave[f"v({name})"]

@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l15 lab=K}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=OFF}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=VSS}
-T {1/0.15: a few kohm, holds K within 15 mV of VSS while ON falls over about 100 ns} 40 320 0 0 0.2 0.2 {}
+T {1/0.15: a few kohm, holds K near VSS while ON falls over about 100 ns} 40 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPU L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 180 300 0 0 {name=l20 lab=ON}

@@ -28,8 +28,8 @@ Written by make record from signoff run signoff/wardref.toml, 2026-12-23. Extrac
 | VREF2's largest departure after either MODE edge, stretch | at most 1 | 1.7273 | mV | ff_hot vdd=1.5 | 1.3014 | 1.7273 | missed (stretch) |
 | Nominal circuit: largest change of either output between the ranges, and on the return to sleep | at most 1 | 0.2114 | mV | ff_hot vdd=1.8 | 0.065929 | 0.2114 | met |
 | VREF2's peak to peak over VREF1's under a 100 kHz full-swing clock through 15 fF onto VREF1, active range | at most -66 | -68.98 | dB | ff_hot vdd=1.5 | -72.502 | -68.98 | met |
-| Supply current with EN low: after a supply ramp with EN low, and 0.5 to 1 ms after EN falls in either range | at most 1 | 0.12624 | nA | ff_hot vdd=1.95 | 0.018741 | 0.12624 | met |
-| Supply current with EN low, stretch | at most 0.1 | 0.12624 | nA | ff_hot vdd=1.95 | 0.018741 | 0.12624 | missed (stretch) |
+| Supply current with EN low: after a supply ramp with EN low, and 0.5 to 1 ms after EN falls in either range | at most 1 | 0.12625 | nA | ff_hot vdd=1.95 | 0.018746 | 0.12625 | met |
+| Supply current with EN low, stretch | at most 0.1 | 0.12625 | nA | ff_hot vdd=1.95 | 0.018746 | 0.12625 | missed (stretch) |
 | Either output 100 us after EN falls in either range, and its highest on a supply ramp with EN low | at most 10 | 1.2164 | mV | ss_cold_low_rc vdd=1.8 | 0.92601 | 1.2164 | met |
 | Sleep range: EN low for 1 ms after the core has run, then high; time until both outputs are within 1 % | at most 2 | 0.099974 | ms | ss_cold vdd=1.5 | 0.064688 | 0.099974 | met |
 | The same with MODE high | at most 2 | 0.010974 | ms | ss_cold vdd=1.5 | 0.0057968 | 0.010974 | met |
@@ -458,30 +458,30 @@ Each value behind the rows:
 | kickback | ss_cold_low_rc vdd=1.5 | -70.3072 | dB |
 | kickback | ss_cold_low_rc vdd=1.8 | -70.5145 | dB |
 | kickback | ss_cold_low_rc vdd=1.95 | -70.6154 | dB |
-| idd_off | tt vdd=1.5 | 0.0242866 | nA |
-| idd_off | tt vdd=1.8 | 0.0244012 | nA |
-| idd_off | tt vdd=1.95 | 0.0246023 | nA |
-| idd_off | ss_cold vdd=1.5 | 0.0187406 | nA |
-| idd_off | ss_cold vdd=1.8 | 0.0193222 | nA |
-| idd_off | ss_cold vdd=1.95 | 0.019527 | nA |
-| idd_off | ff_hot vdd=1.5 | 0.125552 | nA |
-| idd_off | ff_hot vdd=1.8 | 0.125878 | nA |
-| idd_off | ff_hot vdd=1.95 | 0.126242 | nA |
-| idd_off | ss_cold_low_rc vdd=1.5 | 0.0190255 | nA |
-| idd_off | ss_cold_low_rc vdd=1.8 | 0.0193784 | nA |
-| idd_off | ss_cold_low_rc vdd=1.95 | 0.0193053 | nA |
-| idd_off_stretch | tt vdd=1.5 | 0.0242866 | nA |
-| idd_off_stretch | tt vdd=1.8 | 0.0244012 | nA |
-| idd_off_stretch | tt vdd=1.95 | 0.0246023 | nA |
-| idd_off_stretch | ss_cold vdd=1.5 | 0.0187406 | nA |
-| idd_off_stretch | ss_cold vdd=1.8 | 0.0193222 | nA |
-| idd_off_stretch | ss_cold vdd=1.95 | 0.019527 | nA |
-| idd_off_stretch | ff_hot vdd=1.5 | 0.125552 | nA |
-| idd_off_stretch | ff_hot vdd=1.8 | 0.125878 | nA |
-| idd_off_stretch | ff_hot vdd=1.95 | 0.126242 | nA |
-| idd_off_stretch | ss_cold_low_rc vdd=1.5 | 0.0190255 | nA |
-| idd_off_stretch | ss_cold_low_rc vdd=1.8 | 0.0193784 | nA |
-| idd_off_stretch | ss_cold_low_rc vdd=1.95 | 0.0193053 | nA |
+| idd_off | tt vdd=1.5 | 0.0242858 | nA |
+| idd_off | tt vdd=1.8 | 0.024402 | nA |
+| idd_off | tt vdd=1.95 | 0.0246027 | nA |
+| idd_off | ss_cold vdd=1.5 | 0.0187458 | nA |
+| idd_off | ss_cold vdd=1.8 | 0.0193232 | nA |
+| idd_off | ss_cold vdd=1.95 | 0.0195288 | nA |
+| idd_off | ff_hot vdd=1.5 | 0.125554 | nA |
+| idd_off | ff_hot vdd=1.8 | 0.125885 | nA |
+| idd_off | ff_hot vdd=1.95 | 0.126247 | nA |
+| idd_off | ss_cold_low_rc vdd=1.5 | 0.019031 | nA |
+| idd_off | ss_cold_low_rc vdd=1.8 | 0.0193795 | nA |
+| idd_off | ss_cold_low_rc vdd=1.95 | 0.0193072 | nA |
+| idd_off_stretch | tt vdd=1.5 | 0.0242858 | nA |
+| idd_off_stretch | tt vdd=1.8 | 0.024402 | nA |
+| idd_off_stretch | tt vdd=1.95 | 0.0246027 | nA |
+| idd_off_stretch | ss_cold vdd=1.5 | 0.0187458 | nA |
+| idd_off_stretch | ss_cold vdd=1.8 | 0.0193232 | nA |
+| idd_off_stretch | ss_cold vdd=1.95 | 0.0195288 | nA |
+| idd_off_stretch | ff_hot vdd=1.5 | 0.125554 | nA |
+| idd_off_stretch | ff_hot vdd=1.8 | 0.125885 | nA |
+| idd_off_stretch | ff_hot vdd=1.95 | 0.126247 | nA |
+| idd_off_stretch | ss_cold_low_rc vdd=1.5 | 0.019031 | nA |
+| idd_off_stretch | ss_cold_low_rc vdd=1.8 | 0.0193795 | nA |
+| idd_off_stretch | ss_cold_low_rc vdd=1.95 | 0.0193072 | nA |
 | off_vref | tt vdd=1.5 | 0.998142 | mV |
 | off_vref | tt vdd=1.8 | 1.01606 | mV |
 | off_vref | tt vdd=1.95 | 1.02982 | mV |
@@ -506,14 +506,14 @@ Each value behind the rows:
 | startup_en | ss_cold_low_rc vdd=1.5 | 0.0699109 | ms |
 | startup_en | ss_cold_low_rc vdd=1.8 | 0.0670516 | ms |
 | startup_en | ss_cold_low_rc vdd=1.95 | 0.0646881 | ms |
-| startup_en_active | tt vdd=1.5 | 0.00910462 | ms |
+| startup_en_active | tt vdd=1.5 | 0.00910463 | ms |
 | startup_en_active | tt vdd=1.8 | 0.00808329 | ms |
 | startup_en_active | tt vdd=1.95 | 0.00723627 | ms |
 | startup_en_active | ss_cold vdd=1.5 | 0.010974 | ms |
 | startup_en_active | ss_cold vdd=1.8 | 0.00772545 | ms |
 | startup_en_active | ss_cold vdd=1.95 | 0.00579682 | ms |
 | startup_en_active | ff_hot vdd=1.5 | 0.00773448 | ms |
-| startup_en_active | ff_hot vdd=1.8 | 0.00660135 | ms |
+| startup_en_active | ff_hot vdd=1.8 | 0.00660134 | ms |
 | startup_en_active | ff_hot vdd=1.95 | 0.00635595 | ms |
 | startup_en_active | ss_cold_low_rc vdd=1.5 | 0.0068412 | ms |
 | startup_en_active | ss_cold_low_rc vdd=1.8 | 0.00651424 | ms |
@@ -775,6 +775,153 @@ tt_vdd_1.95:
     excursion_down_vref2_mv = 0.945558
     excursion_vref1_mv = 6.32476
     excursion_vref2_mv = 1.50471
+
+The enable bench's own measures (K, and the supply current on the ramp
+with EN low at ngspice's own gmin, at 1e-15 S and at 1e-16 S, and the outputs' peaks after EN's second rise), by corner:
+
+ff_hot_vdd_1.5:
+
+    gmin_ramp           =  -1.992982e-10 from=  1.500000e-03 to=  1.990994e-03
+    k_low               =  -5.662347e-02 at=  1.100200e-02
+    k_kick              =  1.435269e+00 at=  5.000008e-03
+    peak_vref1          =  3.827323e-01 at=  5.000540e-03
+    peak_vref2          =  2.589235e-01 at=  5.000846e-03
+    off_ramp            =  -1.177088e-10 from=  1.500000e-03 to=  1.990994e-03
+    off_sleep           =  -9.239686e-11 from=  4.500000e-03 to=  4.990100e-03
+    off_active          =  -1.255536e-10 from=  8.500000e-03 to=  8.990032e-03
+    low_ramp            =  -1.176613e-10 from=  1.500000e-03 to=  1.990994e-03
+
+ff_hot_vdd_1.8:
+
+    gmin_ramp           =  -2.201456e-10 from=  1.500000e-03 to=  1.990921e-03
+    k_low               =  -3.393559e-02 at=  1.100200e-02
+    k_kick              =  1.719891e+00 at=  5.000007e-03
+    peak_vref1          =  4.753262e-01 at=  5.000277e-03
+    peak_vref2          =  3.177756e-01 at=  5.000442e-03
+    off_ramp            =  -1.222937e-10 from=  1.500000e-03 to=  1.990921e-03
+    off_sleep           =  -9.675446e-11 from=  4.500000e-03 to=  4.990594e-03
+    off_active          =  -1.258846e-10 from=  8.500000e-03 to=  8.990820e-03
+    low_ramp            =  -1.222397e-10 from=  1.500000e-03 to=  1.990921e-03
+
+ff_hot_vdd_1.95:
+
+    gmin_ramp           =  -2.313672e-10 from=  1.500000e-03 to=  1.990887e-03
+    k_low               =  -2.923996e-02 at=  1.100200e-02
+    k_kick              =  1.859745e+00 at=  5.000007e-03
+    peak_vref1          =  5.204455e-01 at=  5.000227e-03
+    peak_vref2          =  3.475269e-01 at=  5.000356e-03
+    off_ramp            =  -1.254357e-10 from=  1.500000e-03 to=  1.990887e-03
+    off_sleep           =  -9.905691e-11 from=  4.500000e-03 to=  4.990366e-03
+    off_active          =  -1.262466e-10 from=  8.500000e-03 to=  8.990128e-03
+    low_ramp            =  -1.253914e-10 from=  1.500000e-03 to=  1.990887e-03
+
+ss_cold_low_rc_vdd_1.5:
+
+    gmin_ramp           =  -8.145611e-11 from=  1.500000e-03 to=  1.990994e-03
+    k_low               =  -1.086956e-01 at=  9.000003e-03
+    k_kick              =  1.431979e+00 at=  5.000012e-03
+    peak_vref1          =  3.327868e-01 at=  5.000743e-03
+    peak_vref2          =  2.311769e-01 at=  5.001053e-03
+    off_ramp            =  -6.247643e-13 from=  1.500000e-03 to=  1.990994e-03
+    off_sleep           =  -5.603717e-12 from=  4.500000e-03 to=  4.990793e-03
+    off_active          =  -1.903099e-11 from=  8.500000e-03 to=  8.990806e-03
+    low_ramp            =  -5.699135e-13 from=  1.500000e-03 to=  1.990994e-03
+
+ss_cold_low_rc_vdd_1.8:
+
+    gmin_ramp           =  -9.816375e-11 from=  1.500000e-03 to=  1.990921e-03
+    k_low               =  -6.495287e-02 at=  9.000002e-03
+    k_kick              =  1.716870e+00 at=  5.000009e-03
+    peak_vref1          =  4.214529e-01 at=  5.000326e-03
+    peak_vref2          =  2.887644e-01 at=  5.000505e-03
+    off_ramp            =  -1.174493e-12 from=  1.500000e-03 to=  1.990921e-03
+    off_sleep           =  -5.614037e-12 from=  4.500000e-03 to=  4.990225e-03
+    off_active          =  -1.937950e-11 from=  8.500000e-03 to=  8.990508e-03
+    low_ramp            =  -1.121267e-12 from=  1.500000e-03 to=  1.990921e-03
+
+ss_cold_low_rc_vdd_1.95:
+
+    gmin_ramp           =  -1.075447e-10 from=  1.500000e-03 to=  1.990893e-03
+    k_low               =  -5.472478e-02 at=  9.000002e-03
+    k_kick              =  1.857328e+00 at=  5.000008e-03
+    peak_vref1          =  4.685714e-01 at=  5.000249e-03
+    peak_vref2          =  3.186688e-01 at=  5.000379e-03
+    off_ramp            =  -2.542988e-12 from=  1.500000e-03 to=  1.990809e-03
+    off_sleep           =  -5.624604e-12 from=  4.500000e-03 to=  4.990729e-03
+    off_active          =  -1.930716e-11 from=  8.500000e-03 to=  8.990974e-03
+    low_ramp            =  -2.480269e-12 from=  1.500000e-03 to=  1.990809e-03
+
+ss_cold_vdd_1.5:
+
+    gmin_ramp           =  -8.144734e-11 from=  1.500000e-03 to=  1.990952e-03
+    k_low               =  -1.092970e-01 at=  9.000003e-03
+    k_kick              =  1.444172e+00 at=  5.000012e-03
+    peak_vref1          =  3.284910e-01 at=  5.000805e-03
+    peak_vref2          =  2.232018e-01 at=  5.001101e-03
+    off_ramp            =  -6.244429e-13 from=  1.500000e-03 to=  1.990952e-03
+    off_sleep           =  -5.659879e-12 from=  4.500000e-03 to=  4.990152e-03
+    off_active          =  -1.874582e-11 from=  8.500000e-03 to=  8.990401e-03
+    low_ramp            =  -5.740706e-13 from=  1.500000e-03 to=  1.990952e-03
+
+ss_cold_vdd_1.8:
+
+    gmin_ramp           =  -9.817119e-11 from=  1.500000e-03 to=  1.990864e-03
+    k_low               =  -6.554674e-02 at=  9.000002e-03
+    k_kick              =  1.730893e+00 at=  5.000008e-03
+    peak_vref1          =  4.167593e-01 at=  5.000348e-03
+    peak_vref2          =  2.783321e-01 at=  5.000535e-03
+    off_ramp            =  -1.174215e-12 from=  1.500000e-03 to=  1.990864e-03
+    off_sleep           =  -5.645930e-12 from=  4.500000e-03 to=  4.990134e-03
+    off_active          =  -1.932318e-11 from=  8.500000e-03 to=  8.990168e-03
+    low_ramp            =  -1.119049e-12 from=  1.500000e-03 to=  1.990864e-03
+
+ss_cold_vdd_1.95:
+
+    gmin_ramp           =  -1.075541e-10 from=  1.500000e-03 to=  1.990604e-03
+    k_low               =  -5.462073e-02 at=  9.000002e-03
+    k_kick              =  1.874052e+00 at=  5.000007e-03
+    peak_vref1          =  4.633002e-01 at=  5.000255e-03
+    peak_vref2          =  3.060388e-01 at=  5.000407e-03
+    off_ramp            =  -2.542322e-12 from=  1.500000e-03 to=  1.990603e-03
+    off_sleep           =  -5.661170e-12 from=  4.500000e-03 to=  4.990299e-03
+    off_active          =  -1.952880e-11 from=  8.500000e-03 to=  8.990119e-03
+    low_ramp            =  -2.479588e-12 from=  1.500000e-03 to=  1.990603e-03
+
+tt_vdd_1.5:
+
+    gmin_ramp           =  -8.675370e-11 from=  1.500000e-03 to=  1.990973e-03
+    k_low               =  -8.081545e-02 at=  9.000003e-03
+    k_kick              =  1.441454e+00 at=  5.000011e-03
+    peak_vref1          =  3.506577e-01 at=  5.000649e-03
+    peak_vref2          =  2.384336e-01 at=  5.000932e-03
+    off_ramp            =  -5.478532e-12 from=  1.500000e-03 to=  1.990973e-03
+    off_sleep           =  -8.067481e-12 from=  4.500000e-03 to=  4.990012e-03
+    off_active          =  -2.428577e-11 from=  8.500000e-03 to=  8.990845e-03
+    low_ramp            =  -5.422946e-12 from=  1.500000e-03 to=  1.990973e-03
+
+tt_vdd_1.8:
+
+    gmin_ramp           =  -1.033017e-10 from=  1.500000e-03 to=  1.990894e-03
+    k_low               =  -5.444522e-02 at=  9.000002e-03
+    k_kick              =  1.728760e+00 at=  5.000008e-03
+    peak_vref1          =  4.411853e-01 at=  5.000313e-03
+    peak_vref2          =  2.952097e-01 at=  5.000487e-03
+    off_ramp            =  -6.007101e-12 from=  1.500000e-03 to=  1.990894e-03
+    off_sleep           =  -8.287858e-12 from=  4.500000e-03 to=  4.990405e-03
+    off_active          =  -2.440196e-11 from=  8.500000e-03 to=  8.990600e-03
+    low_ramp            =  -5.934667e-12 from=  1.500000e-03 to=  1.990894e-03
+
+tt_vdd_1.95:
+
+    gmin_ramp           =  -1.125883e-10 from=  1.500000e-03 to=  1.990863e-03
+    k_low               =  -4.073424e-02 at=  9.000002e-03
+    k_kick              =  1.865693e+00 at=  5.000007e-03
+    peak_vref1          =  4.878003e-01 at=  5.000242e-03
+    peak_vref2          =  3.237624e-01 at=  5.000377e-03
+    off_ramp            =  -7.323916e-12 from=  1.500000e-03 to=  1.990863e-03
+    off_sleep           =  -8.481178e-12 from=  4.500000e-03 to=  4.990524e-03
+    off_active          =  -2.460272e-11 from=  8.500000e-03 to=  8.990749e-03
+    low_ramp            =  -7.275504e-12 from=  1.500000e-03 to=  1.990863e-03
 
 The model bench's own figures, by corner and range:
 
@@ -1551,6 +1698,6 @@ The planted faults, each with the row that caught it:
 - release_never_conducts: caught by spec:idd_sleep: 4 of 4 runs gave no value: at tt temp=27 vdd=1.8, no line 'idd_sleep_na = number' was printed (only: sleep_vref1, sleep_vref2, active_vref1, active_vref2, sleep_current, active_current, idd_active_na)
 - diode_slope_constant: caught by spec:model_shape: 34.7949 ppm/C (at most 10) at ss_cold_low_rc active=0 vdd=1.5; 24 values from 21.219 to 34.795, 24 outside
 - follower_widened: caught by spec:model: 2.91065 mV (at most 1) at ss_cold_low_rc active=0 vdd=1.8; 24 values from 2.5691 to 2.9106, 24 outside
-- minimum_pfet_switches: no item of spec:range_step_nominal went from pass to fail
 - m12_drain_switch: caught by spec:mode_excursion_vref2: 5.80625 mV (at most 2) at ff_hot vdd=1.95; 12 values from 2.9557 to 5.8063, 12 outside
-- second_trigger_missing: caught by spec:startup_en: 12 of 12 runs gave no value: at tt vdd=1.5, no line 'startup_en_ms = number' was printed (only: ramp_vref1, ramp_vref2, gmin_ramp, off_ramp, off_sleep, off_active, low_ramp, idd_off_na and 1 more)
+- minimum_pfet_switches: no item of spec:range_step_nominal went from pass to fail
+- second_trigger_missing: caught by spec:startup_en: 12 of 12 runs gave no value: at tt vdd=1.5, no line 'startup_en_ms = number' was printed (only: gmin_ramp, k_low, k_kick, peak_vref1, peak_vref2, off_ramp, off_sleep, off_active and 3 more)
