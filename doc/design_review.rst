@@ -7,7 +7,8 @@ against the wardref specification added two cases (S1 and S2). The drawing plan 
 the ranges (X1). The model's plan was reviewed before the model was written (findings 14 to 18). The first drawing, signed off,
 was reviewed with its GDS, its extraction and its benches (findings 19 to 27), and so was the plan of the second
 drawing (findings 28 to 31). The second drawing was reviewed in turn (findings 32 to 35), and so were the plans of
-the range change and the power-down (findings 36 to 40, of which 38 to 40 belong to the power-down). Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
+the range change and the power-down (findings 36 to 40, of which 38 to 40 belong to the power-down). Finding 41
+gives two limits of use of EN and MODE. Each row gives the failing case, its severity, the fix in the circuit or the benches, and the test
 or run that covers it. The failing cases of findings 1 to 13 quote the reviews' own arithmetic. Figures of this
 circuit come from the extracted layout (runs/corners.md) unless a row names the schematic (runs/schematic.md,
 with the estimated wire loads, and runs/design_failures.txt). No limit was eased.
@@ -414,3 +415,9 @@ with the estimated wire loads, and runs/design_failures.txt). No limit was eased
        benches/harness.sp and ties EN high through a kit inverter, as MODE is driven. Every fault patch was checked
        to apply to the new sources and to be caught by its row.
      - ``signoff run`` (every bench and fault); tests/test_views.py holds the Verilog view's ports to the LEF's.
+   * - 41
+     - An EN low pulse under 2 us, or a slow EN or MODE edge, can leave the core off for milliseconds or move the
+       outputs past the excursion rows.
+     - moderate
+     - Conditions of use in the datasheet.
+     - No row.

@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=OFF}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 -70 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -100 0 1 {name=l8 lab=VSS}
-T {pulls OFF down first at EN rise, so K is released before ON kicks it} 40 -80 0 0 0.2 0.2 {}
+T {pulls OFF down first at a sharp EN rise, so K is released before ON kicks it} 40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPE2 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=OFF}

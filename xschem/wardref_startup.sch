@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {kick capacitor from ON: about 120 nA into K on a 10 us supply ramp with EN high, and a step of K to about
-VDD when EN rises with the supply steady, the second trigger} 0 -330 0 0 0.3 0.3 {}
+VDD when a sharp EN rises after 2 us low with the supply steady, the second trigger} 0 -330 0 0 0.3 0.3 {}
 T {kick on PG and PC: both must fall, or the cascodes stay off} 0 -270 0 0 0.3 0.3 {}
 T {release: NG empties K once the core runs} 0 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=VDD}
