@@ -135,13 +135,14 @@ Power-down and enable
 EN (active high) drives a two-inverter buffer whose outputs OFF and ON power the cell down while EN is low: ON
 holds PG at VDD, so that every PMOS branch is off, and OFF holds NG, both diode lines, both outputs and the start-up
 node K at VSS. The MODE buffer is a NAND with ON, so every range switch is open in power-down whatever MODE does.
-C0 hangs from ON rather than VDD. A supply ramp with EN high lifts ON with VDD and kicks K as before, and a rise of
-EN with the supply steady, after EN has been low for at least 2 us, lifts ON at once, which kicks K to 1.43 to
-1.87 V (at 1.5 to 1.95 V) and starts the core again. With EN from a logic gate as the pin table gives, OFF falls
-before ON rises, so K is released before it is kicked. In the few nanoseconds between the two, OFF's fall pulls K
-below VSS through MKO's overlap, by at most 109 mV (ss_cold at 1.5 V, EN's rise with MODE high), too little to
-forward-bias a junction. ON falls slowly (its nfet is 0.42/4), so at EN's fall C0 pulls K less far (enable bench,
-k_low and k_kick, extracted, runs/corners.md).
+C0 hangs from ON rather than VDD. A supply ramp with EN high lifts ON with VDD and kicks K as before. EN must stay
+low for at least 2 us. A shorter low pulse can leave the core off for milliseconds after EN rises, with both
+outputs away from their values. After such a low time, a rise of EN with the supply steady lifts ON at once, which
+kicks K to 1.43 to 1.87 V (at 1.5 to 1.95 V) and starts the core again. With EN from a logic gate as the pin table
+gives, OFF falls before ON rises, so K is released before it is kicked. In the few nanoseconds between the two,
+OFF's fall pulls K below VSS through MKO's overlap, by at most 109 mV (ss_cold at 1.5 V, EN's rise with MODE high),
+too little to forward-bias a junction. ON falls slowly (its nfet is 0.42/4), so at EN's fall C0 pulls K less far
+(enable bench, k_low and k_kick, extracted, runs/corners.md).
 
 With EN low the cell draws at most 126 pA at ff_hot (1.95 V), 25 pA at tt, 20 pA at ss_cold and 19 pA at
 ss_cold_low_rc, each the largest over the three supplies (enable bench, extracted, runs/corners.md), after a supply
@@ -151,11 +152,10 @@ scatter: adding one constant source to the deck moved the schematic figure at ss
 15.3 pA (runs/schematic.md, before and after), while every other corner moved by under 0.1 pA. Both outputs are within 1.3 mV of VSS 100 us after EN falls and stay
 there through a supply ramp with EN low. After 1 ms low, both outputs are within 1 % of their final values at most
 100 us after EN rises in the sleep range (ss_cold at 1.5 V) and 11 us in the active range, and a 2 us low pulse on
-EN is recovered from within 11 us (the same run). EN must stay low for at least 2 us. A shorter low pulse can
-leave the core off for milliseconds after EN rises, with both outputs away from their values. The core overshoots
-at the kick, so within the first few microseconds after EN rises in the sleep range VREF1 peaks at 0.44 V and VREF2
-at 0.30 V at tt and 1.8 V, and at 0.52 V and 0.35 V at ff_hot and 1.95 V (peak_vref1 and peak_vref2 of the same
-run). A comparator on VREF1 should ignore its output for the enable time.
+EN is recovered from within 11 us (the same run). The core overshoots at the kick, so within the first few
+microseconds after EN rises in the sleep range VREF1 peaks at 0.44 V and VREF2 at 0.30 V at tt and 1.8 V, and at
+0.52 V and 0.35 V at ff_hot and 1.95 V (peak_vref1 and peak_vref2 of the same run). A comparator on VREF1 should
+ignore its output for the enable time.
 
 The inverters are on through the whole supply range, so each leaves one device off. Their pfets are 1/0.25 and
 their nfets 0.5/0.5 (0.42/4 for ON's), so that each leaks a few picoamps at ff_hot, where a 1/0.15 pfet leaks 12

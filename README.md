@@ -16,11 +16,11 @@ mismatch each part steps by its own amount (about 2.7 mV sigma, see Results). Th
 With EN low, the EN buffer's two outputs (OFF high, ON low) hold PG at VDD and NG, both diode lines, both outputs
 and the start-up node K at VSS, and gate the MODE buffer so that every range switch is open. No branch conducts,
 and the cell draws only its devices' off current. The start-up capacitor C0 hangs from ON rather than VDD, so ON's
-rise kicks K as a supply ramp does, and the core starts again in either range when EN rises with the supply steady
-after at least 2 us low, driven by a logic gate with edges of a few nanoseconds (doc/datasheet.rst, Operating
-conditions). EN must stay low for at least 2 us. A shorter low pulse can leave the core off for milliseconds after
-EN rises, with both outputs away from their values. With EN high from power-up, ON follows VDD and C0 starts the
-core on the supply ramp as before.
+rise kicks K as a supply ramp does. EN must stay low for at least 2 us. A shorter low pulse can leave the core off
+for milliseconds after EN rises, with both outputs away from their values. After such a low time, the core starts
+again in either range when EN rises with the supply steady, driven by a logic gate with edges of a few nanoseconds
+(doc/datasheet.rst, Operating conditions). With EN high from power-up, ON follows VDD and C0 starts the core on the
+supply ramp as before.
 
 The threshold-difference output and the capacitor start-up follow Yue et al., "16.8/15.2 ppm/°C 81 nW High PSRR
 Dual-Output Voltage Reference for Portable Biomedical Application" (Section 2.4).
